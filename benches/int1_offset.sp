@@ -1,0 +1,74 @@
+Integrator one offset, drift over 128 cycles with the input shorted and the reference held off
+.include int2_input_network.spice
+.param vdd=3.3 mode=0
+.param per={1/(1.024e6*(1+mode))}
+.param ramp=200n
+.csparam per_s={per}
+
+* supply and bias rise from 0 V over 200 ns, so the operating point is the unpowered one
+vavdd avdd 0 pwl(0 0 {ramp} {vdd})
+ibias avdd ibias pwl(0 0 {ramp} 10u)
+rbias avdd ibias 10meg
+vmode mode_s 0 pwl(0 0 {ramp} {mode*vdd})
+rmode mode_s mode_pin 200
+
+* references and common mode through 100 Ohm, both references at VCM
+vrefp refp_s 0 pwl(0 0 {ramp} 1.5)
+rrefp refp_s vrefp 100
+vrefn refn_s 0 pwl(0 0 {ramp} 1.5)
+rrefn refn_s vrefn 100
+vcm cm_s 0 pwl(0 0 {ramp} 1.5)
+rcm cm_s vcm 100
+
+* input shorted to VCM through 2.5 kOhm a side, reference held off at VCM, D held low
+vinp inp_s 0 pwl(0 0 {ramp} 1.5)
+rinp inp_s inp 2.5k
+vinn inn_s 0 pwl(0 0 {ramp} 1.5)
+rinn inn_s inn 2.5k
+vd d_s 0 pwl(0 0 {ramp} 0)
+rd d_s d 200
+vdb db_s 0 pwl(0 0 {ramp} {vdd})
+rdb db_s db 200
+
+* clock, chopper enable and reset through 200 Ohm
+vclk clk_s 0 pulse(0 {vdd} 10n 2n 2n {per/2-2n} {per})
+rclk clk_s clk 200
+vchop chop_s 0 pwl(0 0 {ramp} {vdd})
+rchop chop_s chop 200
+vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0)
+rrst rst_s rst 200
+
+xbias avdd 0 ibias mode_pin ib1a ib1b ib2a ib2b bias
+xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
+xdut avdd 0 vcm inp inn vrefp vrefn ib1a ib1b p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb d db v1p v1n integrator1
+xload avdd 0 vcm v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db int2_input_network
+
+* integrator two's bias legs and the phase lines' wire
+vib2a avdd ib2a 0
+vib2b avdd ib2b 0
+cwp1 p1 0 50f
+cwp1b p1b 0 50f
+cwp1d p1d 0 50f
+cwp1db p1db 0 50f
+cwp2 p2 0 50f
+cwp2b p2b 0 50f
+cwp2d p2d 0 50f
+cwp2db p2db 0 50f
+cwcha cha 0 50f
+cwchab chab 0 50f
+cwchb chb 0 50f
+cwchbb chbb 0 50f
+cwrsts rsts 0 50f
+cwrstsb rstsb 0 50f
+
+.control
+set num_threads=1
+let stop = 135 * per_s
+tran 10n $&stop
+set wr_singlescale
+set wr_vecnames
+wrdata int1_offset.txt v(v1p) v(v1n) v(p1) v(rsts)
+.endc
+
+.include ../build/stress/int1_offset.ctl
+.end
