@@ -2,10 +2,11 @@ Integrator one offset, drift over 128 cycles with the input shorted and the refe
 .include int2_input_network.spice
 .param vdd=3.3 mode=0
 .param per={1/(1.024e6*(1+mode))}
-.param ramp=200n
+.param ramp=1u
 .csparam per_s={per}
 
-* supply and bias rise from 0 V over 200 ns, so the operating point is the unpowered one
+* supply and bias rise from 0 V over 1 us, so the operating point is the unpowered one;
+* a faster rise stopped ngspice at the default tolerance
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 ibias avdd ibias pwl(0 0 {ramp} 10u)
 rbias avdd ibias 10meg
@@ -20,14 +21,15 @@ rrefn refn_s vrefn 100
 vcm cm_s 0 pwl(0 0 {ramp} 1.5)
 rcm cm_s vcm 100
 
-* input shorted to VCM through 2.5 kOhm a side, reference held off at VCM, D held low
+* input shorted to VCM through 2.5 kOhm a side, reference held off at VCM.
+* D follows + - - + after p1 starts, so the DAC switches' charge cancels over 128 cycles and is not locked to the chopper.
 vinp inp_s 0 pwl(0 0 {ramp} 1.5)
 rinp inp_s inp 2.5k
 vinn inn_s 0 pwl(0 0 {ramp} 1.5)
 rinn inn_s inn 2.5k
-vd d_s 0 pwl(0 0 {ramp} 0)
+vd d_s 0 pulse(0 {vdd} {3*per+15n} 2n 2n {2*per-2n} {4*per})
 rd d_s d 200
-vdb db_s 0 pwl(0 0 {ramp} {vdd})
+vdb db_s 0 pulse({vdd} 0 {3*per+15n} 2n 2n {2*per-2n} {4*per})
 rdb db_s db 200
 
 * clock, chopper enable and reset through 200 Ohm
@@ -37,6 +39,9 @@ vchop chop_s 0 pwl(0 0 {ramp} {vdd})
 rchop chop_s chop 200
 vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0)
 rrst rst_s rst 200
+
+* the default tolerance moved the drift of the nominal circuit by 0.013 uV against reltol 1e-4, and halves the run time
+.options reltol=1e-3
 
 xbias avdd 0 ibias mode_pin ib1a ib1b ib2a ib2b bias
 xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
@@ -63,7 +68,7 @@ cwrstsb rstsb 0 50f
 
 .control
 set num_threads=1
-let stop = 135 * per_s
+let stop = 138 * per_s
 tran 10n $&stop
 set wr_singlescale
 set wr_vecnames

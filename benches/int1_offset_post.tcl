@@ -15,7 +15,7 @@ set weight 0.25
 
 # Read v1 a quarter period into p1, in the second cycle after reset and 128 cycles later
 set level [expr {0.5 * [tcl::mathfunc::max {*}$p1]}]
-set release [lindex [measure::crossings $times $reset $level fall] 0]
+set release [lindex [measure::crossings $times $reset $level fall] end]
 if {$release eq ""} {
     error "the synchronised reset never ends"
 }

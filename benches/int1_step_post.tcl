@@ -15,7 +15,7 @@ set step 0.5
 # Take the integration phase that starts as reset ends.
 # The phase ends 1 ns before P2 starts to fall, so the switches' own glitch stays out of the end value.
 set high [tcl::mathfunc::max {*}$p2]
-set release [lindex [measure::crossings $times $reset [expr {0.5 * $high}] fall] 0]
+set release [lindex [measure::crossings $times $reset [expr {0.5 * $high}] fall] end]
 if {$release eq ""} {
     error "the synchronised reset never ends"
 }

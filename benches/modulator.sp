@@ -2,12 +2,13 @@ Modulator, 128 bits at +0.5 V and at -0.5 V after reset
 .include ../netlist/modulator.spice
 .param vdd=3.3 vddl=1.2 mode=0
 .param per={1/(1.024e6*(1+mode))}
-.param ramp=200n
+.param ramp=1u
 .param t_flip={139.75*per}
 .csparam per_s={per}
 .csparam vddl_s={vddl}
 
-* supplies, references and bias rise from 0 V over 200 ns, so the operating point is the unpowered one
+* supplies, references and bias rise from 0 V over 1 us, so the operating point is the unpowered one;
+* a faster rise stopped ngspice at the default tolerance
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {ramp} {vddl})
 

@@ -3,6 +3,8 @@ Modulator start-up from 0 V with reset held
 .param vdd=3.3 vddl=1.2 mode=0
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=10u
+.csparam ramp_s={ramp}
+.csparam per_s={per}
 
 * supplies, references and bias ramp together over 10 us
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
@@ -32,9 +34,6 @@ rchop chop_s chop 200
 vrst rst_s 0 pwl(0 0 {ramp} {vdd})
 rrst rst_s rst 200
 
-* start-up is judged to 10 mV, so the default tolerance serves and halves the run time
-.options reltol=1e-3
-
 xdut avdd 0 vddl inp inn vrefp vrefn vcm ibias clk mode_pin rst chop dout dclk modulator
 
 * next stage: one standard-cell input and 20 fF on each output
@@ -45,7 +44,7 @@ cloaddclk dclk 0 20f
 
 .control
 set num_threads=1
-let stop = ramp + 40 * per
+let stop = ramp_s + 40 * per_s
 tran 10n $&stop
 set wr_singlescale
 set wr_vecnames

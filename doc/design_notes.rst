@@ -7,7 +7,10 @@ Phase generator
 ---------------
 
 Non-overlap across temperature
-   The first delay chain (L of 3 um) gave p1d a lag of 4.0 ns at typical, on the edge of the 2 to 4 ns window, and only about 1 ns between the fall of p1d and the rise of p2. The cause was that the non-overlap came from the delay chain alone. The feedback to each NOR gate is now taken from two further long-L inverters after the delayed phase, so the non-overlap no longer depends on the p1 to p1d lag. With delay inverters of L 1.8 um and feedback inverters of L 2.6 um the schematic gives 5.7 ns of non-overlap and 2.4 ns (falling) to 2.8 ns (rising) of lag at typical in mode 1. At ss and 85 C the prototype of the same chain gave 9.1 ns of non-overlap and 4.35 ns of lag, and at ff and -40 C 4.4 ns and 1.8 ns, so the corner crossings still leave the stated windows by up to 1.1 ns. The integrators only need the order of the edges (p1d falls before p2 rises), which holds with at least 2.6 ns to spare in every case run.
+   The first delay chain (inverters of L 3 um) gave p1d a lag of 4.0 ns at typical, on the edge of the 2 to 4 ns window, and only about 1 ns between the fall of p1d and the rise of p2, because the non-overlap came from the delay chain alone. The feedback to each NOR gate is now taken from a further delay stage after the delayed phase, so the non-overlap no longer rests on the p1 to p1d lag alone.
+
+Delay stages kicked past the rails
+   With long-channel inverters as delay stages, the first full benches printed a largest abs(Vds) of 4.36 V at typical (int1_step and modulator, tt). The weak long-channel nodes were kicked about 0.6 V past AVDD by the gate coupling of the stage they drive, until a junction clamped them. Each delay stage is now a short-channel inverter of 1/2.5 um (feedback stage 0.5/1.2 um) loaded by one cap_cmim unit, and the NOR gates are driven by a 2/5 um inverter. The same node now stays within 14 mV of AVDD (phase generator alone at tt, 3.3 V). In that run the non-overlap is 5.9 ns and the lag 3.0 ns at typical, 6.9 ns and 3.5 ns at ss, -40 C, and 5.0 ns and 2.5 ns at ff, 85 C. At the crossings the windows are missed: 9.3 ns and 4.7 ns at ss, 85 C, and 3.6 ns and 1.9 ns at ff, -40 C. The integrators need only the order of the edges (p1d falls before p2 rises), which holds with at least 1.7 ns to spare in every case run. A delay that tracks less with process and temperature is left for the next revision.
 
 Chopper states
    In the first netlist the break-before-make NOR gates of the chopper took the inverted chopper states as their second input, so both states were held low at the operating point. Each NOR gate now takes the other state itself.
@@ -15,8 +18,17 @@ Chopper states
 Reset polarity
    The two-flop reset synchroniser first drove RSTS from the wrong side of its second flop, so RSTS was low while RST was high. RSTS now comes from the inverted slave node, and it falls about 3 ns after the falling clock edge that starts p2 (typical, mode 1).
 
+Reset at power-up
+   In the first full offset runs, one mismatch sample let RSTS fall about 1 us after power-up, before the synchroniser had taken RST in, and rise again a cycle later. Both flops wake in any state, and reset was asserted only through them. RSTS is now the OR of the RST pin and the synchroniser, so reset asserts at once and still ends on the synchronised edge at the start of p2.
+
 Benches
 -------
+
+Settling read through the switch glitch
+   The first int1_step post-processing took the end value of the step at the falling edge of P2. There the top-plate switches are already turning off and v1 moves by a few millivolts, so every run read as never settled (238 ns, the whole phase, at tt in mode 1), although v1 had settled within 90 ns. The end value is now read 1 ns before P2 starts to fall (its 90 % crossing), and the start value 1 ns before P2 starts to rise. The same run then gives 75 ns.
+
+Run time of the modulator bench
+   With a 1 ns maximum step and reltol of 1e-4 the whole modulator took 7 s a clock cycle at typical (10 cycles of mode 1 in 70 s), so one run of 280 cycles took over 30 minutes. The maximum step is now 10 ns, and the modulator and start-up decks set reltol to the default 1e-3, which halves the time (10 cycles in 34 s). The integrator benches keep 1e-4, because the offset figure rests on microvolts of drift.
 
 Operating point of the switched-capacitor benches
    The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns while reset is held, so the operating point is the unpowered circuit.
@@ -32,6 +44,27 @@ Kickback
 
 Reset overshoot
    The latch outputs jump about 0.18 V above AVDD for under 1 ns as reset starts. Smaller reset devices did not help, so the overshoot stands and is part of the largest abs(Vds) that the benches print.
+
+Integrator one
+--------------
+
+Loop-bench operating point
+   With 1 TOhm DC paths across Ci1 the outputs of the held integrator sat at 1.11 and 1.36 V, because switch leakage swamped them. The bench-only paths are 1 GOhm.
+
+Common-mode loop gain
+   Voltage injection alone gave a common-mode crossover of 219 MHz. The source and load impedances at the CMFB node are both capacitive and of similar size, so the loop bench injects voltage and current (Tian's probe).
+
+Cascode bias at ff, 85 C, mode 1
+   The long diode that sets the NMOS cascode gate lifted the folding node to 0.71 V, so a replica cascode left saturation and M6 kept only 84 mV. The replica cascode was dropped, the diode set to L 2.4 um and the sinks widened.
+
+Settling
+   The first cut settled in 138.7 ns at tt in mode 0, with a linear time constant of 11.6 ns where about 6 ns was planned. The resistance of the switches in series with Cs1 (3.5 kOhm for the top-plate switch and 1.8 kOhm for the PMOS to VREFP) slowed the closed loop. The reference switches were widened to 30 and 8 um and the input pair to 80 um, which gives about 125 ns (tt, mode 0) and 78 ns (mode 1) against the 120 and 60 ns of the budget and the 400 and 200 ns of the specification. The top-plate switches are kept at the size that the offset budget sets, so the budget at typical is missed by 5 and 18 ns.
+
+Common-mode shift from the CMFB switches
+   The output common mode sat 30 mV above VCM from the charge of the CMFB switches. The output-side switches of Cr now use p1d and p2d, and the control-side NMOS switches are 1.2 um wide.
+
+Offset read locked to the chopper
+   With D alternating every cycle in an early offset run, D was locked to the chopper state and the offset read -114 uV. With D held low instead (first int1_offset bench), the DAC switches of the two sides, a PMOS on one and an NMOS on the other, injected unequal charge every cycle outside the chopper, and one sample read -169 uV at typical in mode 0. The bench now drives D with the pattern + - - +, which has no mean, is not locked to the chopper, and cancels the DAC switches' charge over 128 cycles.
 
 Integrator two
 --------------

@@ -298,3 +298,33 @@ test startup-post {the first cycle from which every state stays settled is count
     list [dict get $early ready_cycles] [dict get $late ready_cycles]
 } -result {3 8}
 
+
+# The first integration phase after reset: a 10 ns exponential step of 0.5 V, and a switch glitch after P2 falls
+proc step_record {final} {
+    set rows {}
+    set period 1e-6
+    for {set index 0} {$index <= 30000} {incr index} {
+        set time [expr {$index * 1e-10}]
+        set reset [expr {$time < 1.502e-6 ? 3.3 : 0.0}]
+        set phase [expr {$time > 1.505e-6 && $time < 1.995e-6 ? 3.3 : 0.0}]
+        if {$time < 1.505e-6} {
+            set v1 0.0
+        } elseif {$time < 1.995e-6} {
+            set v1 [expr {$final * (1 - exp(-($time - 1.505e-6) / 10e-9))}]
+        } else {
+            set v1 [expr {$final + 0.01}]
+        }
+        lappend rows [list $time [expr {1.5 + $v1 / 2}] [expr {1.5 - $v1 / 2}] $phase $reset]
+    }
+    return $rows
+}
+
+test step-post {the step settles in ln(1000) time constants, and the glitch after the phase is left out} -body {
+    set figures [run_post int1_step_post.tcl [write_table step.txt {time v(v1p) v(v1n) v(p2) v(rsts)} [step_record 0.5]]]
+    list [near [dict get $figures settle_ns] [expr {10 * log(1000)}] 0.5] [near [dict get $figures step_v] 0.5 1e-3]
+} -result {1 1}
+
+test step-post-rail {a step that runs to a rail takes the whole phase} -body {
+    set figures [run_post int1_step_post.tcl [write_table step.txt {time v(v1p) v(v1n) v(p2) v(rsts)} [step_record -3.0]]]
+    expr {[dict get $figures settle_ns] > 480}
+} -result 1

@@ -1,0 +1,58 @@
+# alphachop
+
+alphachop is hard IP for a pressure-sensor chip in IHP SG13G2: a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator whose first integrator is chopped at half the sampling rate. It reads a resistive bridge at 1.024 MHz (MODE low, normal bias) or 2.048 MHz (MODE high, doubled bias) for 90 dB of dynamic range at an oversampling ratio of 256, on sg13_hv devices and cap_cmim capacitors from a 3.0 to 3.6 V supply.
+
+```
+ INP/INN --+-> [ integrator1 ]--v1--> [ integrator2 ]--v2--> [ comparator ]--D--+--> level shifters --> DOUT, DCLK (VDDL)
+ VREFP/N --+   Cs1/Ci1 = 1/4         Cs2a/Ci2 = 1/2          StrongARM latch  |
+           ^   chopped OTA           Cs2b/Ci2 = 1/4          + NOR SR latch   |
+           +-------------------------- D (DAC of both integrators) <----------+
+ IBIAS, MODE --> [ bias ] --> 5 or 10 uA to each integrator's local bias
+ CLK, RST, CHOP --> [ phase_generator ] --> p1, p1d, p2, p2d, chopper states, synchronised reset
+```
+
+The OTA of integrator one is chopped at its inputs and at its core outputs, so its offset and flicker noise move to fs/2, where the loop and the decimator remove them. The sinc3 decimator and the real-number model are not built yet (see the open items below).
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V | modulator supply |
+| VDDL | supply | 1.08 to 1.32 V | logic supply of DOUT and DCLK |
+| INP, INN | input | VCM +/-0.5 V | differential input, full scale 1.0 V peak differential, stable to about 0.85 FS |
+| VREFP, VREFN | input | 2.0 V, 1.0 V | differential reference of 1.0 V |
+| VCM | input | 1.5 V | common mode of input, reference and integrator outputs |
+| IBIAS | input | 10 uA into the pin | bias reference |
+| CLK | input | AVDD | 1.024 MHz (MODE low) or 2.048 MHz (MODE high) |
+| MODE, RST, CHOP | input | AVDD | doubled bias, reset (high), chopper enable (high) |
+| DOUT, DCLK | output | VDDL | bit stream (1 for a positive decision), valid at the rising edge of DCLK |
+
+Hold RST high for at least 8 clock cycles after power-up. The phase generator synchronises it to CLK and releases it at the start of p2, so the chopper always starts in the same state. CHOP low freezes the chopper in its straight state, for test only.
+
+## Use
+
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Tcl and GNU make, and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Then:
+
+| Command | What it does |
+|---|---|
+| `make` | netlists every schematic in `xschem/` into `build/netlist/` (simulation netlists with their wire loads) and writes the stress probes of each bench |
+| `make sim` | runs the modulator bench at the typical corner in both modes and prints its figures |
+| `make check` | runs `signoff run signoff/modulator.toml`, prints `signoff/pending` and runs the project's own tests; this is the command that CI runs |
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, which is the state of this first cut.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | the five leaf cells: integrator1, integrator2, comparator, bias, phase_generator |
+| `netlist/` | the hand-written top netlist `modulator` |
+| `benches/` | ngspice decks, the loop-gain bench, and the Tcl measurements that turn waveforms into figures |
+| `scripts/` | the generator of each bench's stress probes (largest abs(Vgs) and abs(Vds) of every MOS device) |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
+| `doc/` | the design review and the design notes |
