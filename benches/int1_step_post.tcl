@@ -2,10 +2,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder int1_step.txt]}]
-puts "reading $path"
-set table [measure::read_table $path]
+set table [measure::record int1_step.txt $argv]
 set times [measure::column $table time]
 set v1 [measure::difference [measure::column $table v(v1p)] [measure::column $table v(v1n)]]
 set p2 [measure::column $table v(p2)]

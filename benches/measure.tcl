@@ -46,6 +46,15 @@ proc measure::read_table {path} {
     return [array get columns]
 }
 
+# Read a bench's record: the file named on the command line, else the one the deck wrote in its run folder
+proc measure::record {name arguments} {
+    global env
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    set path [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $folder $name]}]
+    puts "reading $path"
+    return [read_table $path]
+}
+
 # Take one column by name, failing when it is absent
 proc measure::column {table name} {
     if {![dict exists $table $name]} {

@@ -2,10 +2,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder modulator.txt]}]
-puts "reading $path"
-set table [measure::read_table $path]
+set table [measure::record modulator.txt $argv]
 set times [measure::column $table time]
 set dout [measure::column $table v(dout)]
 set dclk [measure::column $table v(dclk)]

@@ -2,10 +2,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder startup.txt]}]
-puts "reading $path"
-set table [measure::read_table $path]
+set table [measure::record startup.txt $argv]
 set times [measure::column $table time]
 set clock [measure::column $table v(clk)]
 set common [measure::column $table v(vcm)]

@@ -27,6 +27,9 @@ Benches
 Settling read through the switch glitch
    The first int1_step post-processing took the end value of the step at the falling edge of P2. There the top-plate switches are already turning off and v1 moves by a few millivolts, so every run read as never settled (238 ns, the whole phase, at tt in mode 1), although v1 had settled within 90 ns. The end value is now read 1 ns before P2 starts to fall (its 90 % crossing), and the start value 1 ns before P2 starts to rise. The same run then gives 75 ns.
 
+Stalls at the default tolerance
+   At reltol 1e-3 the first full CI run lost three of six modulator runs and 14 of 36 offset runs to "timestep too small", at the IBIAS node or at VREFP and VCM. The bare IBIAS gate line is a high-impedance node kicked by switching, and the reference and VCM pins took the DAC switches' charge spikes straight through 100 Ohm. The bias cell now carries one cap_cmim unit on each of its gate lines, which let the failing offset sample (tt, mode 0, sample 5) run past its stall at 0.39 us, and the top level decouples VREFP, VREFN and VCM with 1 pF each; the integrator benches carry the same decoupling for the top level.
+
 Run time of the modulator bench
    With a 1 ns maximum step and reltol of 1e-4 the whole modulator took 7 s a clock cycle at typical (10 cycles of mode 1 in 70 s), so one run of 280 cycles took over 30 minutes. The maximum step is now 10 ns, and the modulator and start-up decks set reltol to the default 1e-3, which halves the time (10 cycles in 34 s). The integrator benches keep 1e-4, because the offset figure rests on microvolts of drift.
 

@@ -121,34 +121,42 @@ C {lab_pin.sym} 1220 290 2 0 {name=l77 lab=Y4}
 C {lab_pin.sym} 1180 320 0 0 {name=l78 lab=VB1}
 C {lab_pin.sym} 1220 350 2 0 {name=l79 lab=AVSS}
 C {lab_pin.sym} 1220 320 2 0 {name=l80 lab=AVSS}
-T {wire loads} 1540 -940 0 0 0.4 0.4 {}
-C {capa.sym} 1600 -800 0 0 {name=Cw1 value=2f m=1 lvs_ignore=open}
+T {decoupling} 1540 -940 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -800 0 0 {name=CD1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -830 2 0 {name=l81 lab=VB1}
 C {lab_pin.sym} 1600 -770 2 0 {name=l82 lab=AVSS}
-C {capa.sym} 1600 -640 0 0 {name=Cw2 value=2f m=1 lvs_ignore=open}
+T {one unit on each gate line: switching kicks made ngspice stall on the bare high-impedance node} 1690 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -640 0 0 {name=CD2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -670 2 0 {name=l83 lab=IBIAS}
 C {lab_pin.sym} 1600 -610 2 0 {name=l84 lab=AVSS}
-C {capa.sym} 1600 -480 0 0 {name=Cw3 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 -510 2 0 {name=l85 lab=X1}
-C {lab_pin.sym} 1600 -450 2 0 {name=l86 lab=AVSS}
-C {capa.sym} 1600 -320 0 0 {name=Cw4 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 -350 2 0 {name=l87 lab=X2}
-C {lab_pin.sym} 1600 -290 2 0 {name=l88 lab=AVSS}
-C {capa.sym} 1600 -160 0 0 {name=Cw5 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 -190 2 0 {name=l89 lab=X3}
-C {lab_pin.sym} 1600 -130 2 0 {name=l90 lab=AVSS}
-C {capa.sym} 1600 0 0 0 {name=Cw6 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 -30 2 0 {name=l91 lab=X4}
-C {lab_pin.sym} 1600 30 2 0 {name=l92 lab=AVSS}
-C {capa.sym} 1600 160 0 0 {name=Cw7 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 130 2 0 {name=l93 lab=Y1}
-C {lab_pin.sym} 1600 190 2 0 {name=l94 lab=AVSS}
-C {capa.sym} 1600 320 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 290 2 0 {name=l95 lab=Y2}
-C {lab_pin.sym} 1600 350 2 0 {name=l96 lab=AVSS}
-C {capa.sym} 1600 480 0 0 {name=Cw9 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 450 2 0 {name=l97 lab=Y3}
-C {lab_pin.sym} 1600 510 2 0 {name=l98 lab=AVSS}
-C {capa.sym} 1600 640 0 0 {name=Cw10 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1600 610 2 0 {name=l99 lab=Y4}
-C {lab_pin.sym} 1600 670 2 0 {name=l100 lab=AVSS}
+T {wire loads} 1940 -940 0 0 0.4 0.4 {}
+C {capa.sym} 2000 -800 0 0 {name=Cw1 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 -830 2 0 {name=l85 lab=VB1}
+C {lab_pin.sym} 2000 -770 2 0 {name=l86 lab=AVSS}
+C {capa.sym} 2000 -640 0 0 {name=Cw2 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 -670 2 0 {name=l87 lab=IBIAS}
+C {lab_pin.sym} 2000 -610 2 0 {name=l88 lab=AVSS}
+C {capa.sym} 2000 -480 0 0 {name=Cw3 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 -510 2 0 {name=l89 lab=X1}
+C {lab_pin.sym} 2000 -450 2 0 {name=l90 lab=AVSS}
+C {capa.sym} 2000 -320 0 0 {name=Cw4 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 -350 2 0 {name=l91 lab=X2}
+C {lab_pin.sym} 2000 -290 2 0 {name=l92 lab=AVSS}
+C {capa.sym} 2000 -160 0 0 {name=Cw5 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 -190 2 0 {name=l93 lab=X3}
+C {lab_pin.sym} 2000 -130 2 0 {name=l94 lab=AVSS}
+C {capa.sym} 2000 0 0 0 {name=Cw6 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 -30 2 0 {name=l95 lab=X4}
+C {lab_pin.sym} 2000 30 2 0 {name=l96 lab=AVSS}
+C {capa.sym} 2000 160 0 0 {name=Cw7 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 130 2 0 {name=l97 lab=Y1}
+C {lab_pin.sym} 2000 190 2 0 {name=l98 lab=AVSS}
+C {capa.sym} 2000 320 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 290 2 0 {name=l99 lab=Y2}
+C {lab_pin.sym} 2000 350 2 0 {name=l100 lab=AVSS}
+C {capa.sym} 2000 480 0 0 {name=Cw9 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 450 2 0 {name=l101 lab=Y3}
+C {lab_pin.sym} 2000 510 2 0 {name=l102 lab=AVSS}
+C {capa.sym} 2000 640 0 0 {name=Cw10 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2000 610 2 0 {name=l103 lab=Y4}
+C {lab_pin.sym} 2000 670 2 0 {name=l104 lab=AVSS}
