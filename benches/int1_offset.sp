@@ -40,27 +40,14 @@ rchop chop_s chop 200
 vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0)
 rrst rst_s rst 200
 
-* the default tolerance moved the drift of the nominal circuit by 0.013 uV against reltol 1e-4, and halves the run time
+* the default tolerance moved the drift of the nominal circuit by 0.013 uV against reltol 1e-4 and halves the run time,
+* but some mismatch samples stall at it (see signoff/pending)
 .options reltol=1e-3
 
 xbias avdd 0 ibias mode_pin ib1a ib1b ib2a ib2b bias
 xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
 xdut avdd 0 vcm inp inn vrefp vrefn ib1a ib1b p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb d db v1p v1n integrator1
 xload avdd 0 vcm v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db int2_input_network
-
-* the top level's decoupling of the references and VCM
-xcdvrefp[0] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[1] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[2] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[3] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[0] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[1] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[2] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[3] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[0] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[1] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[2] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[3] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
 
 * integrator two's bias legs and the phase lines' wire
 vib2a avdd ib2a 0
@@ -83,10 +70,16 @@ cwrstsb rstsb 0 50f
 .control
 set num_threads=1
 let stop = 138 * per_s
+save v(v1p) v(v1n) v(p1) v(rsts)
 tran 10n $&stop
 set wr_singlescale
 set wr_vecnames
 wrdata int1_offset.txt v(v1p) v(v1n) v(p1) v(rsts)
+
+* rerun reset and the first cycles with every node saved for the stress probes
+save all
+let stress_stop = 12 * per_s
+tran 10n $&stress_stop
 .endc
 
 .include ../build/stress/int1_offset.ctl

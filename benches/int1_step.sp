@@ -43,20 +43,6 @@ xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rst
 xdut avdd 0 vcm inp inn vrefp vrefn ib1a ib1b p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb d db v1p v1n integrator1
 xload avdd 0 vcm v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db int2_input_network
 
-* the top level's decoupling of the references and VCM
-xcdvrefp[0] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[1] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[2] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[3] vrefp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[0] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[1] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[2] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[3] vrefn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[0] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[1] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[2] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[3] vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-
 * integrator two's bias legs and the phase lines' wire
 vib2a avdd ib2a 0
 vib2b avdd ib2b 0

@@ -7,8 +7,7 @@ Modulator, 128 bits at +0.5 V and at -0.5 V after reset
 .csparam per_s={per}
 .csparam vddl_s={vddl}
 
-* supplies, references and bias rise from 0 V over 1 us, so the operating point is the unpowered one;
-* a faster rise stopped ngspice at the default tolerance
+* supplies, references and bias rise from 0 V over 1 us, so the operating point is the unpowered one
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {ramp} {vddl})
 
@@ -40,9 +39,6 @@ rchop chop_s chop 200
 vrst rst_s 0 pwl(0 0 {ramp} {vdd} {8.25*per} {vdd} {8.25*per+2n} 0 {139.25*per} 0 {139.25*per+2n} {vdd} {147.25*per} {vdd} {147.25*per+2n} 0)
 rrst rst_s rst 200
 
-* a bit stream needs no finer tolerance than the default, which halves the run time
-.options reltol=1e-3
-
 xdut avdd 0 vddl inp inn vrefp vrefn vcm ibias clk mode_pin rst chop dout dclk modulator
 
 * next stage: one standard-cell input and 20 fF on each output
@@ -54,12 +50,19 @@ cloaddclk dclk 0 20f
 .control
 set num_threads=1
 let stop = 280 * per_s
+save v(dout) v(dclk) v(xdut.rsts) v(avdd) vavdd#branch
 tran 10n $&stop
 set wr_singlescale
 set wr_vecnames
 let period = 0 * time + per_s
 let vddl = 0 * time + vddl_s
 wrdata modulator.txt v(dout) v(dclk) v(xdut.rsts) v(avdd) i(vavdd) period vddl
+
+* rerun reset and the first cycles with every node saved for the stress probes,
+* because the whole record with every node takes about 5 GB
+save all
+let stress_stop = 16 * per_s
+tran 10n $&stress_stop
 .endc
 
 .include ../build/stress/modulator.ctl

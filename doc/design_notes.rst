@@ -28,13 +28,16 @@ Settling read through the switch glitch
    The first int1_step post-processing took the end value of the step at the falling edge of P2. There the top-plate switches are already turning off and v1 moves by a few millivolts, so every run read as never settled (238 ns, the whole phase, at tt in mode 1), although v1 had settled within 90 ns. The end value is now read 1 ns before P2 starts to fall (its 90 % crossing), and the start value 1 ns before P2 starts to rise. The same run then gives 75 ns.
 
 Stalls at the default tolerance
-   At reltol 1e-3 the first full CI run lost three of six modulator runs and 14 of 36 offset runs to "timestep too small", at the IBIAS node or at VREFP and VCM. The bare IBIAS gate line is a high-impedance node kicked by switching, and the reference and VCM pins took the DAC switches' charge spikes straight through 100 Ohm. The bias cell now carries one cap_cmim unit on each of its gate lines, which let the failing offset sample (tt, mode 0, sample 5) run past its stall at 0.39 us, and the top level decouples VREFP, VREFN and VCM with 1 pF each; the integrator benches carry the same decoupling for the top level.
+   At reltol 1e-3 the first clean-clone CI run lost three of six modulator runs, and 11 of the 32 offset runs that had ended when it was stopped, to "timestep too small", at the IBIAS node or at VREFP and VCM. One cap_cmim unit was added on each gate line of the bias cell, which let the failing offset sample (tt, mode 0, sample 5, first 6 cycles) run past its stall at 0.39 us, and 1 pF of decoupling on VREFP, VREFN and VCM at the top level. The second clean-clone run showed that neither cured it: five of six modulator runs stalled at VREFP or VCM, and offset runs still stalled at IBIAS. The reference decoupling was taken out again, the bias decoupling stays, and the modulator bench runs at reltol 1e-4 again. The offset bench keeps reltol 1e-3 for its run time, so its row stays open with that reason. The stall is not only a matter of tolerance: at reltol 1e-4 the start-up bench still stopped once in four typical runs (mode 1, -40 C), at VREFP 2.8 us into its 10 us supply ramp, so that row stays open too. The cause is not found yet.
+
+Memory of the modulator bench
+   With every node saved, one 280-cycle modulator run at reltol 1e-4 held 3.3 to 5.3 GB, and six of them at once ran the 24 GB machine out of memory, which killed the typical run in mode 0 (this session's final corner runs). The long transient now saves only the five vectors that the figures need, and the bench reruns reset and the first 16 cycles with every node saved for the stress probes, so vgs_max and vds_max cover those cycles only. The offset bench does the same over its first 12 cycles.
 
 Run time of the modulator bench
-   With a 1 ns maximum step and reltol of 1e-4 the whole modulator took 7 s a clock cycle at typical (10 cycles of mode 1 in 70 s), so one run of 280 cycles took over 30 minutes. The maximum step is now 10 ns, and the modulator and start-up decks set reltol to the default 1e-3, which halves the time (10 cycles in 34 s). The integrator benches keep 1e-4, because the offset figure rests on microvolts of drift.
+   With reltol of 1e-4 the whole modulator takes about 7 s a clock cycle at typical (10 cycles of mode 1 in 70 s), so one run of 280 cycles takes over 30 minutes. The default reltol of 1e-3 halves that (10 cycles in 34 s), but stalls, as the note above says. The maximum step is 10 ns.
 
 Operating point of the switched-capacitor benches
-   The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns while reset is held, so the operating point is the unpowered circuit.
+   The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns (1 us in the modulator and offset benches, which run at the default tolerance and stalled on the faster rise) while reset is held, so the operating point is the unpowered circuit.
 
 Comparator
 ----------

@@ -11,20 +11,6 @@ xint1 AVDD AVSS VCM INP INN VREFP VREFN ib1a ib1b p1 p1b p1d p1db p2 p2b p2d p2d
 xint2 AVDD AVSS VCM v1p v1n VREFP VREFN ib2a ib2b p1 p1b p1d p1db p2 p2b p2d p2db rsts rstsb d db v2p v2n integrator2
 xcomp AVDD AVSS VDDL v2p v2n p1 p1b p2 p2b d db DOUT DCLK comparator
 
-* reference and common-mode decoupling, 1 pF each, so the switches' charge spikes close on chip
-xcdvrefp[0] VREFP AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[1] VREFP AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[2] VREFP AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefp[3] VREFP AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[0] VREFN AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[1] VREFN AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[2] VREFN AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvrefn[3] VREFN AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[0] VCM AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[1] VCM AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[2] VCM AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-xcdvcm[3] VCM AVSS cap_cmim w=12.9e-6 l=12.9e-6 m=1
-
 * estimated wire on phase and decision lines
 cwp1 p1 AVSS 50f
 cwp1b p1b AVSS 50f
