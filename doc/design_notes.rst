@@ -70,7 +70,7 @@ Common-mode shift from the CMFB switches
    The output common mode sat 30 mV above VCM from the charge of the CMFB switches. The output-side switches of Cr now use p1d and p2d, and the control-side NMOS switches are 1.2 um wide.
 
 Offset read locked to the chopper
-   With D alternating every cycle in an early offset run, D was locked to the chopper state and the offset read -114 uV. With D held low instead (first int1_offset bench), the DAC switches of the two sides, a PMOS on one and an NMOS on the other, injected unequal charge every cycle outside the chopper, and one sample read -169 uV at typical in mode 0. The bench now drives D with the pattern + - - +, which has no mean, is not locked to the chopper, and cancels the DAC switches' charge over 128 cycles.
+   With D alternating every cycle in an early offset run, D was locked to the chopper state and the offset read -114 uV. With D held low instead (first int1_offset bench), the DAC switches of the two sides, a PMOS on one and an NMOS on the other, injected unequal charge every cycle outside the chopper, and one sample read -169 uV at typical in mode 0 (the same sample read 14 uV with the new pattern, clean-clone CI run of commit 13c944e). The bench now drives D with the pattern + - - +, which has no mean, is not locked to the chopper, and cancels the DAC switches' charge over 128 cycles.
 
 Integrator two
 --------------

@@ -21,7 +21,7 @@ All figures below come from the schematic (the netlists that `make` writes from 
 |---|---|---|---|
 | mean_pos_tt, mean_neg_tt | +/-0.5 within 0.04 | +0.500 and -0.492 in mode 0, +0.484 and -0.492 in mode 1 (127 of the 128 negative bits were read in that run) | a `signoff sim ... modulator --corner tt` run early in this session, before the phase generator's delay stages and reset were changed; the run of the current sources was lost to memory (see the design notes) |
 | mean_pos, mean_neg at ss_cold and ff_hot | +/-0.5 within 0.04 | +0.500 and -0.484 at ff_hot in both modes and at ss_cold in mode 0; ss_cold in mode 1 stalled | clean-clone CI run of commit 13c944e, at reltol 1e-3 |
-| power_slow, power_fast | 1.0 mW, 1.9 mW at tt | 0.43 mW (ss_cold, mode 0), 0.53 and 1.03 mW (ff_hot at 3.6 V, modes 0 and 1); the typical figure comes from the CI run | the same run |
+| power_slow, power_fast | 1.0 mW, 1.9 mW at tt | 0.43 mW (ss_cold, mode 0), 0.53 and 1.03 mW (ff_hot at 3.6 V, modes 0 and 1); not yet measured at tt, 3.3 V, where the rows are judged | clean-clone CI run of commit 13c944e, at reltol 1e-3 |
 | int1_settle_slow (mode 0) | 400 ns | 98.3 to 160.2 ns over the three corners and -40, 27, 85 C | clean-clone CI run of commit 13c944e, stopped before its end |
 | int1_settle_fast (mode 1) | 200 ns | 57.4 to 110.2 ns over the same points | the same run |
 | int1_pm_dm, int1_pm_cm | 55 degrees | 85.6 and 97.4 degrees at the worst points (ss_cold mode 1 at 85 C, ff_hot mode 0 at -40 C) | the same run |
