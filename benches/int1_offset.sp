@@ -6,7 +6,7 @@ Integrator one offset, drift over 128 cycles with the input shorted and the refe
 .csparam per_s={per}
 
 * supply and bias rise from 0 V over 1 us, so the operating point is the unpowered one;
-* a faster rise stopped ngspice at the default tolerance
+* a faster rise stopped ngspice at reltol 1e-3
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 ibias avdd ibias pwl(0 0 {ramp} 10u)
 rbias avdd ibias 10meg
@@ -39,10 +39,6 @@ vchop chop_s 0 pwl(0 0 {ramp} {vdd})
 rchop chop_s chop 200
 vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0)
 rrst rst_s rst 200
-
-* the default tolerance moved the drift of the nominal circuit by 0.013 uV against reltol 1e-4 and halves the run time,
-* but some mismatch samples stall at it (see signoff/pending)
-.options reltol=1e-3
 
 xbias avdd 0 ibias mode_pin ib1a ib1b ib2a ib2b bias
 xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
