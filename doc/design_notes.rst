@@ -28,16 +28,23 @@ Settling read through the switch glitch
    The first int1_step post-processing took the end value of the step at the falling edge of P2. There the top-plate switches are already turning off and v1 moves by a few millivolts, so every run read as never settled (238 ns, the whole phase, at tt in mode 1), although v1 had settled within 90 ns. The end value is now read 1 ns before P2 starts to fall (its 90 % crossing), and the start value 1 ns before P2 starts to rise. The same run then gives 75 ns.
 
 Stalls at the default tolerance
-   At reltol 1e-3 the first clean-clone CI run lost three of six modulator runs, and 11 of the 32 offset runs that had ended when it was stopped, to "timestep too small", at the IBIAS node or at VREFP and VCM. One cap_cmim unit was added on each gate line of the bias cell, which let the failing offset sample (tt, mode 0, sample 5, first 6 cycles) run past its stall at 0.39 us, and 1 pF of decoupling on VREFP, VREFN and VCM at the top level. The second clean-clone run showed that neither cured it: five of six modulator runs stalled at VREFP or VCM, and offset runs still stalled at IBIAS. The reference decoupling was taken out again, the bias decoupling stays, and the modulator bench runs at reltol 1e-4 again. The offset bench keeps reltol 1e-3 for its run time, so its row stays open with that reason. The stall is not only a matter of tolerance: at reltol 1e-4 the start-up bench still stopped once in four typical runs (mode 1, -40 C), at VREFP 2.8 us into its 10 us supply ramp, so that row stays open too. The cause is not found yet.
+   At reltol 1e-3 ngspice stopped many runs with "timestep too small". In the first clean-clone CI run it lost three of six modulator runs and 11 of 32 offset runs, and in the CI run of commit 8155ecc 16 of the 36 offset runs gave no value, the first of them for "timestep too small". A cap_cmim unit on each gate line of the bias cell and 1 pF on VREFP, VREFN and VCM did not cure it; the reference decoupling was taken out again and the bias decoupling stays.
+
+   The node that ngspice names (IBIAS in the offset bench, VREFP or VCM in the modulator and start-up benches) is not where the trouble lies. ngspice names the first node, in the deck's order, that fails its convergence test, and IBIAS, VREFP and VCM are among the first nodes of their decks that no voltage source sets. In the offset run that stopped at 16.12 us (tt, mode 0, sample 1) IBIAS and every node of the bias cell were still to five digits in the last six accepted points. The stops come at regenerative events: the falling clock edge that the phase generator's flops act on, and in the start-up bench (tt, mode 1, -40 C) the comparator's latch resolving 2.82 us into the supply ramp, when D and the DAC switch gates flip. In that start-up deck, cut at 3.2 us and run with gear at reltol 1e-3, the stop came at the same time point, 2.82187 us, with gmin 1e-10, maxord 2, itl4 30 or 100, pivrel 0.1 or 0.5, and with the 55 mOhm in series with each cap_cmim raised to 1 Ohm. The deck ran through with rshunt 1e14 or 1e15, vntol 1e-5, chgtol 1e-16, trtol 1 or pivtol 1e-20, and stopped with rshunt 1e13 or 1e16 or abstol 1e-10, so such settings move the stop rather than cure it. A batch of 18 typical runs (modulator in both modes, start-up at -40 and 85 C in both modes, 12 offset samples) stopped in 12 runs with the trapezoidal method at reltol 1e-3, and in 8 runs with gear, reltol 1e-3 and pivtol 1e-20. The root cause is not found.
+
+   The same batch with gear at reltol 1e-4 and the KLU solver ran all 18 runs to their end, and every bench now runs so, the offset bench included, which no longer sets its own tolerance. On the start-up deck cut at 3.2 us KLU gave the same waveforms as Sparse (v1p within 0.8 mV during the latch's decision and within 25 uV at the end) in about 60 % of the time.
+
+Maximum step of the offset bench
+   The transient step of 10 ns is also the largest internal step. Over the first 20 us of the offset bench (tt, mode 0, sample 1, gear, reltol 1e-4, KLU) a 5 ns step moved v1 by at most 33 uV against 10 ns, about 1 uV referred to the input, while 25 ns and 50 ns moved it by 6.4 mV. The benches keep 10 ns.
 
 Memory of the modulator bench
-   With every node saved, one 280-cycle modulator run at reltol 1e-4 held 3.3 to 5.3 GB, and six of them at once ran the 24 GB machine out of memory, which killed the typical run in mode 0 (this session's final corner runs). The long transient now saves only the five vectors that the figures need, and the bench reruns reset and the first 16 cycles with every node saved for the stress probes, so vgs_max and vds_max cover those cycles only. The offset bench does the same over its first 12 cycles.
+   With every node saved, one 280-cycle modulator run at reltol 1e-4 held 3.3 to 5.3 GB, and six of them at once ran the 24 GB machine out of memory, which killed the typical run in mode 0 (the last corner runs of the first cut). The long transient now saves only the five vectors that the figures need, and the bench reruns reset and the first 16 cycles with every node saved for the stress probes, so vgs_max and vds_max cover those cycles only. The offset bench does the same over its first 12 cycles.
 
-Run time of the modulator bench
-   With reltol of 1e-4 the whole modulator takes about 7 s a clock cycle at typical (10 cycles of mode 1 in 70 s), so one run of 280 cycles takes over 30 minutes. The default reltol of 1e-3 halves that (10 cycles in 34 s), but stalls, as the note above says. The maximum step is 10 ns.
+Run time of the long benches
+   With gear at reltol 1e-4 on Sparse the whole modulator takes about 7 s a clock cycle at typical (10 cycles of mode 1 in 70 s, run alone). With KLU and eight runs sharing the machine, the 280 cycles of one modulator run took 35 minutes, an offset run of 138 cycles about 10 minutes, and the 18 typical runs of the modulator, start-up and offset benches 229 CPU minutes (the batch above).
 
 Operating point of the switched-capacitor benches
-   The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns (1 us in the modulator and offset benches, which run at the default tolerance and stalled on the faster rise) while reset is held, so the operating point is the unpowered circuit.
+   The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns (1 us in the modulator and offset benches, which stalled on the faster rise at reltol 1e-3) while reset is held, so the operating point is the unpowered circuit.
 
 Comparator
 ----------
