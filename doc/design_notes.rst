@@ -37,6 +37,9 @@ Stalls at the default tolerance
 Maximum step of the offset bench
    The transient step of 10 ns is also the largest internal step. Over the first 20 us of the offset bench (tt, mode 0, sample 1, gear, reltol 1e-4, KLU) a 5 ns step moved v1 by at most 33 uV against 10 ns, about 1 uV referred to the input, while 25 ns and 50 ns moved it by 6.4 mV. The benches keep 10 ns.
 
+Start-up read against VCM
+   In the clean-clone CI run of commit fcb9f1c the start-up bench read 40 cycles, its whole window, at ff_hot in mode 0 at 85 C and in mode 1 at -40 C. The bias nodes had settled; integrator one's output common mode stayed 20.5 mV (mode 0, 85 C) and 21.1 mV (mode 1, -40 C) above VCM, against the 20 mV that the bench takes as settled. The bench compares the common mode with VCM rather than with its own end value, so a static common-mode shift reads as a start-up that never ends. Not fixed yet: the row stays open (see signoff/pending).
+
 Memory of the modulator bench
    With every node saved, one 280-cycle modulator run at reltol 1e-4 held 3.3 to 5.3 GB, and six of them at once ran the 24 GB machine out of memory, which killed the typical run in mode 0 (the last corner runs of the first cut). The long transient now saves only the five vectors that the figures need, and the bench reruns reset and the first 16 cycles with every node saved for the stress probes, so vgs_max and vds_max cover those cycles only. The offset bench does the same over its first 12 cycles.
 

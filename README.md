@@ -15,22 +15,22 @@ The OTA of integrator one is chopped at its inputs and at its core outputs, so i
 
 ## Results
 
-All figures below come from the schematic (the netlists that `make` writes from `xschem/`, with estimated wire loads). They were made in the runs named in the last column, which the closing of each CI run supersedes: the table that `signoff run` leaves in `build/signoff/modulator/spec/table.md` holds the figures of the current sources.
+All figures below come from the schematic (the netlists that `make` writes from `xschem/`, with estimated wire loads). They were made in the run named in the last column, a whole `make check` on a clean clone (80 minutes on 8 cores), which later CI runs supersede: the table that `signoff run` leaves in `build/signoff/modulator/spec/table.md` holds the figures of the current sources.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| mean_pos_tt, mean_neg_tt | +/-0.5 within 0.04 | +0.500 and -0.492 in mode 0, +0.484 and -0.492 in mode 1 (127 of the 128 negative bits were read in that run) | a `signoff sim ... modulator --corner tt` run early in this session, before the phase generator's delay stages and reset were changed; the run of the current sources was lost to memory (see the design notes) |
-| mean_pos, mean_neg at ss_cold and ff_hot | +/-0.5 within 0.04 | +0.500 and -0.484 at ff_hot in both modes and at ss_cold in mode 0; ss_cold in mode 1 stalled | clean-clone CI run of commit 13c944e, at reltol 1e-3 |
-| power_slow, power_fast | 1.0 mW, 1.9 mW at tt | 0.43 mW (ss_cold, mode 0), 0.53 and 1.03 mW (ff_hot at 3.6 V, modes 0 and 1); not yet measured at tt, 3.3 V, where the rows are judged | clean-clone CI run of commit 13c944e, at reltol 1e-3 |
-| int1_settle_slow (mode 0) | 400 ns | 98.3 to 160.2 ns over the three corners and -40, 27, 85 C | clean-clone CI run of commit 13c944e, stopped before its end |
-| int1_settle_fast (mode 1) | 200 ns | 57.4 to 110.2 ns over the same points | the same run |
-| int1_pm_dm, int1_pm_cm | 55 degrees | 85.6 and 97.4 degrees at the worst points (ss_cold mode 1 at 85 C, ff_hot mode 0 at -40 C) | the same run |
-| int2_pm_dm, int2_pm_cm (tt) | 55 degrees | 90.3 and 86.6 degrees at the worst points | `signoff sim ... int2_loop --corner tt` on the same integrator two |
-| int1_offset (6 samples a corner and mode) | +/-250 uV | -67.7 to +25.7 uV over the samples that completed; the row stays open (see `signoff/pending`) | the clean-clone CI runs of commits 13c944e and 9e29f31, stopped before their end |
-| startup (tt) | 16 cycles | 5 cycles in three of four runs; the run in mode 1 at -40 C stopped with "timestep too small", so the row stays open | `signoff sim ... startup --corner tt`, sources of this landing |
-| largest abs(Vgs), abs(Vds) | none (printed) | 3.82 V (modulator bench) and 3.96 V (int1_step bench) at ff_hot, 3.6 V | the CI run of commit 13c944e |
+| mean_pos_tt, mean_neg_tt | +/-0.5 within 0.04 | +0.484 and -0.484 in mode 0 and in mode 1 (met) | clean-clone CI run of commit fcb9f1c |
+| mean_pos, mean_neg at every corner | +/-0.5 within 0.04 | +0.484 to +0.500 and -0.484 in five of six runs (met there); at ss_cold in mode 1 ngspice stopped in the supply ramp, so the rows stay open | clean-clone CI run of commit fcb9f1c |
+| power_slow, power_fast (tt, 3.3 V) | 1.0 mW, 1.9 mW | 0.481 mW and 0.924 mW (met); 0.429 mW at ss_cold in mode 0, 0.534 and 1.025 mW at ff_hot, 3.6 V | clean-clone CI run of commit fcb9f1c |
+| int1_settle_slow (mode 0) | 400 ns | 97.6 to 160.2 ns over the three corners and -40, 27, 85 C (met) | clean-clone CI run of commit fcb9f1c |
+| int1_settle_fast (mode 1) | 200 ns | 57.4 to 109.6 ns over the same points (met) | clean-clone CI run of commit fcb9f1c |
+| int1_pm_dm, int1_pm_cm | 55 degrees | 85.6 and 97.4 degrees at the worst points, ss_cold mode 1 at 85 C and ff_hot mode 0 at -40 C (met) | clean-clone CI run of commit fcb9f1c |
+| int2_pm_dm, int2_pm_cm | 55 degrees | 89.4 and 85.8 degrees at the worst point, ff_hot mode 0 at -40 C (met) | clean-clone CI run of commit fcb9f1c |
+| int1_offset (6 samples a corner and mode) | +/-250 uV | -10.9 to +46.0 uV at tt, -7.2 to +31.7 uV at ss_cold, -25.7 to +64.5 uV at ff_hot, over the 34 of 36 runs that ended; two ss_cold runs stopped in the supply ramp, so the row stays open | clean-clone CI run of commit fcb9f1c |
+| startup | 16 cycles | 4 or 5 cycles in eight of twelve runs; 40 cycles (the whole window) at ff_hot in mode 0 at 85 C and in mode 1 at -40 C, where integrator one's output common mode sits 20.5 and 21.1 mV above VCM against the bench's 20 mV; two runs stopped in the supply ramp; the row stays open | clean-clone CI run of commit fcb9f1c |
+| largest abs(Vgs), abs(Vds) | none (printed) | 3.83 V (startup bench) and 3.96 V (int1_step bench), both at ff_hot, 3.6 V | clean-clone CI run of commit fcb9f1c |
 
-The model, agreement, dynamic-range and decimator rows are not built yet. The stretch rows (offset within 50 uV, peak SNDR of 86 dB) gate nothing: the offset samples above reach 67.7 uV, and the model does not exist yet.
+The model, agreement, dynamic-range and decimator rows are not built yet. The stretch rows (offset within 50 uV, peak SNDR of 86 dB) gate nothing: the offset samples above reach 64.5 uV at ff_hot, and the model does not exist yet.
 
 ## Pins
 
