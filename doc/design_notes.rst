@@ -30,9 +30,9 @@ Settling read through the switch glitch
 Stalls at the default tolerance
    At reltol 1e-3 ngspice stopped many runs with "timestep too small". In the first clean-clone CI run it lost three of six modulator runs and 11 of 32 offset runs, and in the CI run of commit 8155ecc 16 of the 36 offset runs gave no value, the first of them for "timestep too small". A cap_cmim unit on each gate line of the bias cell and 1 pF on VREFP, VREFN and VCM did not cure it; the reference decoupling was taken out again and the bias decoupling stays.
 
-   The node that ngspice names (IBIAS in the offset bench, VREFP or VCM in the modulator and start-up benches) is not where the trouble lies. ngspice names the first node, in the deck's order, that fails its convergence test, and IBIAS, VREFP and VCM are among the first nodes of their decks that no voltage source sets. In the offset run that stopped at 16.12 us (tt, mode 0, sample 1) IBIAS and every node of the bias cell were still to five digits in the last six accepted points. The stops come at regenerative events: the falling clock edge that the phase generator's flops act on, and in the start-up bench (tt, mode 1, -40 C) the comparator's latch resolving 2.82 us into the supply ramp, when D and the DAC switch gates flip. In that start-up deck, cut at 3.2 us and run with gear at reltol 1e-3, the stop came at the same time point, 2.82187 us, with gmin 1e-10, maxord 2, itl4 30 or 100, pivrel 0.1 or 0.5, and with the 55 mOhm in series with each cap_cmim raised to 1 Ohm. The deck ran through with rshunt 1e14 or 1e15, vntol 1e-5, chgtol 1e-16, trtol 1 or pivtol 1e-20, and stopped with rshunt 1e13 or 1e16 or abstol 1e-10, so such settings move the stop rather than cure it. A batch of 18 typical runs (modulator in both modes, start-up at -40 and 85 C in both modes, 12 offset samples) stopped in 12 runs with the trapezoidal method at reltol 1e-3, and in 8 runs with gear, reltol 1e-3 and pivtol 1e-20. The root cause is not found.
+   The node that ngspice names (IBIAS in the offset bench, VREFP or VCM in the modulator and start-up benches) is not where the trouble lies. ngspice names the first node, in the deck's order, that fails its convergence test, and IBIAS, VREFP and VCM are among the first nodes of their decks that no voltage source sets. In the offset run that stopped at 16.12 us (tt, mode 0, sample 1) IBIAS and every node of the bias cell were still to five digits in the last six accepted points. The stops come at regenerative events: the falling clock edge that the phase generator's flops act on, and in the start-up bench (tt, mode 1, -40 C) the comparator's latch resolving 2.82 us into the supply ramp, when D and the DAC switch gates flip. In that start-up deck, cut at 3.2 us and run with gear at reltol 1e-3, the stop came at the same time point, 2.82187 us, with gmin 1e-10, maxord 2, itl4 30 or 100, pivrel 0.1 or 0.5, and with the 55 mOhm in series with each cap_cmim raised to 1 Ohm. The deck ran through with rshunt 1e14 or 1e15, vntol 1e-5, chgtol 1e-16, trtol 1 or pivtol 1e-20, and stopped with rshunt 1e13 or 1e16 or abstol 1e-10, so such settings move the stop rather than cure it. A batch of 18 typical runs (`signoff sim` of the modulator, start-up and int1_offset benches at tt on a copy of commit 8155ecc in which only the simulator options changed: modulator in both modes, start-up at -40 and 85 C in both modes, 12 offset samples) stopped in 12 runs with the trapezoidal method at reltol 1e-3, and in 8 runs with gear, reltol 1e-3 and pivtol 1e-20. The root cause is not found.
 
-   The same batch with gear at reltol 1e-4 and the KLU solver ran all 18 runs to their end, and every bench now runs so, the offset bench included, which no longer sets its own tolerance. On the start-up deck cut at 3.2 us KLU gave the same waveforms as Sparse (v1p within 0.8 mV during the latch's decision and within 25 uV at the end) in about 60 % of the time.
+   The same batch with gear at reltol 1e-4 and the KLU solver ran all 18 runs to their end, and every bench now runs so, the offset bench included, which no longer sets its own tolerance. That does not cure the corners: in the clean-clone CI runs of commits fcb9f1c and 9331ed6 the same five runs stopped, each in its supply ramp at -40 C: the modulator at ss_cold in mode 1 (0.46 us), offset samples 4 (mode 0) and 2 (mode 1) at ss_cold (0.45 us), and the start-up bench at ss_cold in mode 1 (3.34 us) and at ff_hot in mode 0 (2.39 us). Rerun alone from the CI decks, the modulator and start-up cases stopped at the same time points, and the offset case did not stop within 100 s of wall time, so it was not reproduced. The rows that those runs leave unmeasured stay open (see signoff/pending). On the start-up deck cut at 3.2 us KLU gave the same waveforms as Sparse (v1p within 0.8 mV during the latch's decision and within 25 uV at the end) in about 60 % of the time.
 
 Maximum step of the offset bench
    The transient step of 10 ns is also the largest internal step. Over the first 20 us of the offset bench (tt, mode 0, sample 1, gear, reltol 1e-4, KLU) a 5 ns step moved v1 by at most 33 uV against 10 ns, about 1 uV referred to the input, while 25 ns and 50 ns moved it by 6.4 mV. The benches keep 10 ns.

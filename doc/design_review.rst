@@ -53,8 +53,8 @@ First review
    * - R8
      - About 133 runs from the locked rows do not fit in the CI time at 1.5 to 4 s a clock cycle.
      - high
-     - The offset bench is lean (integrator one, bias, phase generator and integrator two's sampling network only). The modulator bench resets for 8 cycles and may run 60 minutes. The seconds per cycle are measured on every CI run.
-     - CI wall time of every landing: 80 minutes (4796 s) for the clean-clone run of commit fcb9f1c, over the 60 minutes of the plan. The offset bench (36 runs) and the modulator bench (6 runs) cost most, at about 10 and 35 minutes a run in the typical batch of the design notes; a smaller phase generator (166 of the 287 devices in the offset bench) and a cure for the stalls at reltol 1e-3 would each cut them.
+     - The offset bench is lean (integrator one, bias, phase generator and integrator two's sampling network only). The modulator bench resets for 8 cycles and may run 60 minutes. The seconds per cycle are measured outside CI (design notes, run time of the long benches); CI prints no such figure.
+     - CI wall time of every landing: 80 minutes (4796 s) for the clean-clone run of commit fcb9f1c and 84 minutes (5045 s) for that of 9331ed6, over the 60 minutes of the plan. The offset bench (36 runs) and the modulator bench (6 runs) cost most, at about 10 and 35 minutes a run in the typical batch of the design notes; a smaller phase generator (166 of the 287 devices in the offset bench) and a cure for the stalls at reltol 1e-3 would each cut them.
    * - R9
      - The offset budget took one sigma of switch injection mismatch as the worst of six samples.
      - medium
