@@ -1,12 +1,12 @@
 Integrator one offset, drift over 128 cycles with the input shorted and the reference held off
-.include int2_input_network.spice
 .param vdd=3.3 mode=0
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=1u
 .csparam per_s={per}
+.csparam ramp_s={ramp}
 
 * supply and bias rise from 0 V over 1 us, so the operating point is the unpowered one;
-* a faster rise stopped ngspice at reltol 1e-3
+* the clock starts once they are up, and every later event counts from its start
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 ibias avdd ibias pwl(0 0 {ramp} 10u)
 rbias avdd ibias 10meg
@@ -27,27 +27,26 @@ vinp inp_s 0 pwl(0 0 {ramp} 1.5)
 rinp inp_s inp 2.5k
 vinn inn_s 0 pwl(0 0 {ramp} 1.5)
 rinn inn_s inn 2.5k
-vd d_s 0 pulse(0 {vdd} {3*per+15n} 2n 2n {2*per-2n} {4*per})
+vd d_s 0 pulse(0 {vdd} {ramp+3*per+15n} 2n 2n {2*per-2n} {4*per})
 rd d_s d 200
-vdb db_s 0 pulse({vdd} 0 {3*per+15n} 2n 2n {2*per-2n} {4*per})
+vdb db_s 0 pulse({vdd} 0 {ramp+3*per+15n} 2n 2n {2*per-2n} {4*per})
 rdb db_s db 200
 
 * clock, chopper enable and reset through 200 Ohm
-vclk clk_s 0 pulse(0 {vdd} 10n 2n 2n {per/2-2n} {per})
+vclk clk_s 0 pulse(0 {vdd} {ramp+10n} 2n 2n {per/2-2n} {per})
 rclk clk_s clk 200
 vchop chop_s 0 pwl(0 0 {ramp} {vdd})
 rchop chop_s chop 200
-vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0)
+vrst rst_s 0 pwl(0 0 {ramp} {vdd} {ramp+4.25*per} {vdd} {ramp+4.25*per+2n} 0)
 rrst rst_s rst 200
 
+* integrator one loaded by integrator two; D comes from the source above, the block benches' one exception
 xbias avdd 0 ibias mode_pin ib1a ib1b ib2a ib2b bias
 xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
 xdut avdd 0 vcm inp inn vrefp vrefn ib1a ib1b p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb d db v1p v1n integrator1
-xload avdd 0 vcm v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db int2_input_network
+xload avdd 0 vcm v1p v1n vrefp vrefn ib2a ib2b p1 p1b p1d p1db p2 p2b p2d p2db rsts rstsb d db v2p v2n integrator2
 
-* integrator two's bias legs and the phase lines' wire
-vib2a avdd ib2a 0
-vib2b avdd ib2b 0
+* estimated wire on phase lines
 cwp1 p1 0 50f
 cwp1b p1b 0 50f
 cwp1d p1d 0 50f
@@ -63,20 +62,15 @@ cwchbb chbb 0 50f
 cwrsts rsts 0 50f
 cwrstsb rstsb 0 50f
 
+* The stress on these devices is printed by int1_step, which runs the same circuit; this bench saves only its figures' vectors.
 .control
 set num_threads=1
-let stop = 138 * per_s
+let stop = ramp_s + 138 * per_s
 save v(v1p) v(v1n) v(p1) v(rsts)
 tran 10n $&stop
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata int1_offset.txt v(v1p) v(v1n) v(p1) v(rsts)
-
-* rerun reset and the first cycles with every node saved for the stress probes
-save all
-let stress_stop = 12 * per_s
-tran 10n $&stress_stop
 .endc
-
-.include ../build/stress/int1_offset.ctl
 .end

@@ -5,6 +5,7 @@ Modulator start-up from 0 V with reset held
 .param ramp=10u
 .csparam ramp_s={ramp}
 .csparam per_s={per}
+.csparam mode_s={mode}
 
 * supplies, references and bias ramp together over 10 us
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
@@ -45,10 +46,17 @@ cloaddclk dclk 0 20f
 .control
 set num_threads=1
 let stop = ramp_s + 40 * per_s
+save all @n.xdut.xbias.xmc1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmc2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmc3.nsg13_hv_nmos[ids] @n.xdut.xbias.xmc4.nsg13_hv_nmos[ids]
 tran 10n $&stop
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.ib1a) v(xdut.ib1b) v(xdut.ib2a) v(xdut.ib2b)
+let leg1a = @n.xdut.xbias.xmc1.nsg13_hv_nmos[ids]
+let leg1b = @n.xdut.xbias.xmc2.nsg13_hv_nmos[ids]
+let leg2a = @n.xdut.xbias.xmc3.nsg13_hv_nmos[ids]
+let leg2b = @n.xdut.xbias.xmc4.nsg13_hv_nmos[ids]
+let mode = 0 * time + mode_s
+wrdata startup.txt v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) leg1a leg1b leg2a leg2b mode
 .endc
 
 .include ../build/stress/startup.ctl

@@ -38,7 +38,15 @@ Maximum step of the offset bench
    The transient step of 10 ns is also the largest internal step. Over the first 20 us of the offset bench (tt, mode 0, sample 1, gear, reltol 1e-4, KLU) a 5 ns step moved v1 by at most 33 uV against 10 ns, about 1 uV referred to the input, while 25 ns and 50 ns moved it by 6.4 mV. The benches keep 10 ns.
 
 Start-up read against VCM
-   In the clean-clone CI run of commit fcb9f1c the start-up bench read 40 cycles, its whole window, at ff_hot in mode 0 at 85 C and in mode 1 at -40 C. The bias nodes had settled; integrator one's output common mode stayed 20.5 mV (mode 0, 85 C) and 21.1 mV (mode 1, -40 C) above VCM, against the 20 mV that the bench takes as settled. The bench compares the common mode with VCM rather than with its own end value, so a static common-mode shift reads as a start-up that never ends. Not fixed yet: the row stays open (see signoff/pending).
+   In the clean-clone CI run of commit fcb9f1c the start-up bench read 40 cycles, its whole window, at ff_hot in mode 0 at 85 C and in mode 1 at -40 C. The bias nodes had settled; integrator one's output common mode stayed 20.5 mV (mode 0, 85 C) and 21.1 mV (mode 1, -40 C) above VCM, against the 20 mV that the bench took as settled. The bench compared the common mode with VCM rather than with its own end value, so a static common-mode shift read as a start-up that never ends.
+
+   The bench now reads each output common mode against its own end value (within 10 mV) and each bias leg's current against its own end value (within 2 %). An end value must also lie in an absolute band, or the circuit never started and the bench reads the whole window: each common mode within 50 mV of VCM, and each leg within 20 % of 5 uA (mode 0) or 10 uA (mode 1). The 50 mV band is more than twice the largest static shift seen (21.1 mV), and small against the swing that integrator one needs (1.0 to 2.0 V a side against about 0.6 to 2.4 V available at ss_cold), while an output stuck at a rail sits more than 1 V away. The 20 % band covers the mirrors' spread over the corners, while a leg that is off carries nothing. The common-mode errors against VCM (cm1_error_mv, cm2_error_mv) and the leg currents are printed as figures of their own. Its tests include a record whose outputs sit at a rail from the first cycle and one with a leg off, both of which must read the whole window.
+
+Step read after the p1 switches opened
+   With both chopper states stepped, the state-B step read -0.515 V against -0.500 V at tt in mode 0 (27 C). The bench took the start value 1 ns before P2 began to rise, but the p1 switches (top plates, CMFB and integrator two's sampling switches) open about 6 ns earlier and kick v1 by up to 33 mV, so the start value was read in the kick. The start value is now read 5 % of a period before P2 rises, late in the hold phase. Both steps then read 0.4999 V in size at every temperature and mode (``signoff sim`` of int1_step at tt).
+
+Clock ahead of the supply
+   With the stress probes extended to nodes past a rail, every block bench reported CLK 3.1 V above AVDD: the clock source started at 10 ns while the supply still ramped. A clock driven from the same supply can't do that, so the clock now starts once the supply is up, and every later event of a bench (reset, input steps, D) counts from the clock's start.
 
 Memory of the modulator bench
    With every node saved, one 280-cycle modulator run at reltol 1e-4 held 3.3 to 5.3 GB, and six of them at once ran the 24 GB machine out of memory, which killed the typical run in mode 0 (the last corner runs of the first cut). The long transient now saves only the five vectors that the figures need, and the bench reruns reset and the first 16 cycles with every node saved for the stress probes, so vgs_max and vds_max cover those cycles only. The offset bench does the same over its first 12 cycles.

@@ -1,4 +1,4 @@
-# Control block that prints the largest |Vgs| and |Vds| of every MOS device in a deck
+# Control block that prints the stress on every MOS device in a deck
 
 set primitives {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
 set passives {cap_cmim cap_rfcmim rppd rsil rhigh}
@@ -97,7 +97,7 @@ proc walk {instances map prefix subcircuits_name devices_name} {
         lassign $instance name nodes model
         set outer [lmap node $nodes {node_name $node $map $prefix}]
         if {$model in $primitives} {
-            lappend devices [list "$prefix.$name" {*}[lrange $outer 0 2]]
+            lappend devices [list "$prefix.$name" {*}[lrange $outer 0 2] [string index $model end-3]]
             continue
         }
         if {![info exists subcircuits($model)]} {
@@ -124,10 +124,17 @@ proc voltage {node} {
 }
 
 if {$argc < 1} {
-    puts stderr "usage: tclsh stress.tcl DECK [NETLIST ...]"
+    puts stderr "usage: tclsh stress.tcl DECK \[NETLIST ...\] \[-supply NODE\]"
     exit 2
 }
-set deck [lindex $argv 0]
+set arguments $argv
+set supply avdd
+set index [lsearch -exact $arguments -supply]
+if {$index >= 0} {
+    set supply [string tolower [lindex $arguments [expr {$index + 1}]]]
+    set arguments [lreplace $arguments $index [expr {$index + 1}]]
+}
+set deck [lindex $arguments 0]
 set top {}
 set deck_lines [read_lines $deck]
 gather $deck_lines subcircuits top
@@ -142,7 +149,7 @@ foreach line $deck_lines {
         }
     }
 }
-foreach path [lrange $argv 1 end] {
+foreach path [lrange $arguments 1 end] {
     set ignored {}
     gather [read_lines $path] subcircuits ignored
 }
@@ -151,22 +158,56 @@ walk $top {} "" subcircuits devices
 if {[llength $devices] == 0} {
     error "no MOS device found under $deck"
 }
-puts "* Largest gate and drain voltages of [llength $devices] MOS devices, written by scripts/stress.tcl from $deck"
+
+# A device counts as conducting while either end of its channel sees 0.5 V of gate drive,
+# below every corner's threshold, so no conducting instant is missed
+set drive 0.5
+puts "* Stress on [llength $devices] MOS devices, written by scripts/stress.tcl from $deck"
 puts ".control"
-puts "let vgs_max = 0"
-puts "let vds_max = 0"
-puts "set vgs_max_device = none"
-puts "set vds_max_device = none"
+foreach figure {vgs_max vgd_max vds_max} {
+    puts "let $figure = 0"
+    puts "set ${figure}_device = none"
+}
+set nodes {}
 foreach device $devices {
-    lassign $device name drain gate source
-    foreach {figure plus} [list vgs_max $gate vds_max $drain] {
-        puts "let stress = vecmax(abs([voltage $plus] - [voltage $source]))"
+    lassign $device name drain gate source type
+    set g [voltage $gate]
+    set d [voltage $drain]
+    set s [voltage $source]
+    if {$type eq "n"} {
+        puts "let on = (($g - $s) gt $drive) or (($g - $d) gt $drive)"
+    } else {
+        puts "let on = (($s - $g) gt $drive) or (($d - $g) gt $drive)"
+    }
+    foreach {figure plus minus} [list vgs_max $g $s vgd_max $g $d vds_max $d $s] {
+        puts "let stress = vecmax(abs($plus - $minus) * on)"
         puts "if stress > $figure"
         puts "let $figure = stress"
         puts "set ${figure}_device = $name"
         puts "end"
     }
+    lappend nodes $drain $gate $source
 }
-puts "print vgs_max vds_max"
-puts "echo largest vgs on \$vgs_max_device, largest vds on \$vds_max_device"
+
+# Nodes that float past a rail, by name
+puts "let rail_excess_v = 0"
+puts "set rail_excess_node = none"
+foreach node [lsort -unique $nodes] {
+    if {$node in [list 0 $supply]} {
+        continue
+    }
+    foreach excess [list "vecmax(v($node) - v($supply))" "vecmax(-v($node))"] {
+        puts "let excess = $excess"
+        puts "if excess > 0.1"
+        puts "echo past a rail: $node by \$&excess V"
+        puts "end"
+        puts "if excess > rail_excess_v"
+        puts "let rail_excess_v = excess"
+        puts "set rail_excess_node = $node"
+        puts "end"
+    }
+}
+puts "print vgs_max vgd_max vds_max rail_excess_v"
+puts "echo largest vgs on \$vgs_max_device, vgd on \$vgd_max_device, vds on \$vds_max_device while conducting"
+puts "echo farthest past a rail: \$rail_excess_node"
 puts ".endc"

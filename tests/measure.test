@@ -277,54 +277,107 @@ test margin-no-crossing {a loop gain under one everywhere has no margin} -body {
     lindex [measure::phase_margin $frequencies $real $imaginary] 0
 } -result 0
 
-# Start-up record whose output common mode is 100 mV off for five cycles
-proc startup_record {late} {
+# Start-up record whose output common mode is 30 mV off until a given cycle, with settled bias legs
+proc startup_record {late {stuck ""} {leg 5e-6}} {
     set rows {}
     set period 1e-6
     for {set cycle 0} {$cycle < 30} {incr cycle} {
         foreach fraction {0.0 0.5 0.9} clock {0 3.3 0} {
             set time [expr {($cycle + $fraction) * $period}]
-            set error [expr {$cycle < $late ? 0.1 : 0.0}]
-            lappend rows [list $time $clock 1.5 [expr {1.5 + $error}] [expr {1.5 + $error}] 1.5 1.5 2.1 2.1 2.2 2.2]
+            set error [expr {$cycle < $late ? 0.03 : 0.0}]
+            set v1 [expr {$stuck eq "" ? 1.5 + $error : $stuck}]
+            lappend rows [list $time $clock 1.5 $v1 $v1 1.5 1.5 $leg $leg [expr {-$leg}] $leg 0]
         }
     }
     return $rows
 }
+set startup_names {time v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) leg1a leg1b leg2a leg2b mode}
 
 test startup-post {the first cycle from which every state stays settled is counted} -body {
-    set names {time v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.ib1a) v(xdut.ib1b) v(xdut.ib2a) v(xdut.ib2b)}
-    set early [run_post startup_post.tcl [write_table early.txt $names [startup_record 3]]]
-    set late [run_post startup_post.tcl [write_table late.txt $names [startup_record 8]]]
+    set early [run_post startup_post.tcl [write_table early.txt $startup_names [startup_record 3]]]
+    set late [run_post startup_post.tcl [write_table late.txt $startup_names [startup_record 8]]]
     list [dict get $early ready_cycles] [dict get $late ready_cycles]
 } -result {3 8}
 
+test startup-post-stuck {outputs stuck at a rail from the first cycle never started and read the whole window} -body {
+    set figures [run_post startup_post.tcl [write_table stuck.txt $startup_names [startup_record 0 3.3]]]
+    list [dict get $figures ready_cycles] [format %.0f [dict get $figures cm1_error_mv]]
+} -result {29 1800}
 
-# The first integration phase after reset: a 10 ns exponential step of 0.5 V, and a switch glitch after P2 falls
-proc step_record {final} {
+test startup-post-leg-off {a bias leg that carries no current never started} -body {
+    set figures [run_post startup_post.tcl [write_table off.txt $startup_names [startup_record 0 "" 0.0]]]
+    dict get $figures ready_cycles
+} -result 29
+
+test startup-post-offset {a common mode that settles 30 mV from VCM is ready, and its error is printed with its sign} -body {
+    set figures [run_post startup_post.tcl [write_table offset.txt $startup_names [startup_record 40]]]
+    list [dict get $figures ready_cycles] [format %.0f [dict get $figures cm1_error_mv]]
+} -result {1 30}
+
+# Two integration phases after reset, states A and B: exponential steps of +0.5 V and -0.5 V,
+# a switch glitch after each phase, and the chopper breaking a given time after the last p2-phase gate turns off
+proc step_record {tau_a tau_b final_a margin_ns {d_in_a 0}} {
     set rows {}
-    set period 1e-6
-    for {set index 0} {$index <= 30000} {incr index} {
-        set time [expr {$index * 1e-10}]
+    set margin [expr {$margin_ns * 1e-9}]
+    for {set index 0} {$index <= 9000} {incr index} {
+        set time [expr {1.4e-6 + $index * 2e-10}]
         set reset [expr {$time < 1.502e-6 ? 3.3 : 0.0}]
-        set phase [expr {$time > 1.505e-6 && $time < 1.995e-6 ? 3.3 : 0.0}]
+        set p2 [expr {($time > 1.505e-6 && $time < 1.995e-6) || ($time > 2.505e-6 && $time < 2.995e-6) ? 3.3 : 0.0}]
+        set p2d [expr {($time > 1.508e-6 && $time < 1.998e-6) || ($time > 2.508e-6 && $time < 2.998e-6) ? 3.3 : 0.0}]
+        set d [expr {$time > 2.2e-6 || $d_in_a ? 3.3 : 0.0}]
+        set u [expr {$time < 1.7e-6 ? 1.0 : -1.0}]
+        set high_d [expr {$d > 1.65}]
+        set pos_refp_b [expr {$p2d > 1.65 && $high_d ? 0.0 : 3.3}]
+        set pos_refn [expr {$p2d > 1.65 && !$high_d ? 3.3 : 0.0}]
+        set neg_refp_b [expr {$p2d > 1.65 && !$high_d ? 0.0 : 3.3}]
+        set neg_refn [expr {$p2d > 1.65 && $high_d ? 3.3 : 0.0}]
+        set in_b [expr {($time >= 1.998e-6 + $margin && $time < 2.998e-6 + $margin)}]
+        set cha [expr {$in_b ? 0.0 : 3.3}]
+        set chb [expr {($time >= 2.0e-6 + $margin && $time < 2.998e-6 + $margin) ? 3.3 : 0.0}]
         if {$time < 1.505e-6} {
             set v1 0.0
         } elseif {$time < 1.995e-6} {
-            set v1 [expr {$final * (1 - exp(-($time - 1.505e-6) / 10e-9))}]
+            set v1 [expr {$final_a * (1 - exp(-($time - 1.505e-6) / $tau_a))}]
+        } elseif {$time < 2.505e-6} {
+            set v1 [expr {$final_a + 0.01}]
+        } elseif {$time < 2.995e-6} {
+            set v1 [expr {$final_a + 0.01 - 0.5 * (1 - exp(-($time - 2.505e-6) / $tau_b))}]
         } else {
-            set v1 [expr {$final + 0.01}]
+            set v1 [expr {$final_a - 0.49}]
         }
-        lappend rows [list $time [expr {1.5 + $v1 / 2}] [expr {1.5 - $v1 / 2}] $phase $reset]
+        lappend rows [list $time [expr {1.5 + $v1 / 2}] [expr {1.5 - $v1 / 2}] [expr {1.5 + $u / 2}] [expr {1.5 - $u / 2}] 2.0 1.0 $d 3.3 $reset \
+            $p2 [expr {3.3 - $p2}] $p2d [expr {3.3 - $p2d}] $pos_refp_b $pos_refn $neg_refp_b $neg_refn $cha [expr {3.3 - $cha}] $chb [expr {3.3 - $chb}] 1e-6]
     }
     return $rows
 }
 
-test step-post {the step settles in ln(1000) time constants, and the glitch after the phase is left out} -body {
-    set figures [run_post int1_step_post.tcl [write_table step.txt {time v(v1p) v(v1n) v(p2) v(rsts)} [step_record 0.5]]]
-    list [near [dict get $figures settle_ns] [expr {10 * log(1000)}] 0.5] [near [dict get $figures step_v] 0.5 1e-3]
-} -result {1 1}
+set step_names {time v(v1p) v(v1n) v(inp) v(inn) v(vrefp) v(vrefn) v(d) v(avdd) v(rsts) v(p2) v(p2b) v(p2d) v(p2db)
+    v(xdut.pos_refp_b) v(xdut.pos_refn) v(xdut.neg_refp_b) v(xdut.neg_refn) v(cha) v(chab) v(chb) v(chbb) period}
+
+test step-post {each state settles in ln(1000) time constants, the slower one counts, and the glitch after the phase is left out} -body {
+    set slow_b [run_post int1_step_post.tcl [write_table step_b.txt $step_names [step_record 10e-9 20e-9 0.5 5]]]
+    set slow_a [run_post int1_step_post.tcl [write_table step_a.txt $step_names [step_record 20e-9 10e-9 0.5 5]]]
+    list [near [dict get $slow_b settle_ns] [expr {20 * log(1000)}] 0.5] [near [dict get $slow_a settle_ns] [expr {20 * log(1000)}] 0.5] \
+        [near [dict get $slow_b settle_a_ns] [expr {10 * log(1000)}] 0.5] [near [dict get $slow_b step_b_v] -0.5 1e-3]
+} -result {1 1 1 1}
+
+test step-post-ideal {the ideal steps follow the sampled input and the decision, with their signs} -body {
+    set figures [run_post int1_step_post.tcl [write_table step.txt $step_names [step_record 10e-9 10e-9 0.5 5]]]
+    lmap name {u_a_v d_a ideal_a_v u_b_v d_b ideal_b_v} {format %.3f [dict get $figures $name]}
+} -result {1.000 -1.000 0.500 -1.000 1.000 -0.500}
+
+test step-post-decision {with D high in the first phase its ideal step is zero, so a 0.5 V step never settled} -body {
+    set figures [run_post int1_step_post.tcl [write_table step.txt $step_names [step_record 10e-9 10e-9 0.5 5 1]]]
+    list [format %.3f [dict get $figures ideal_a_v]] [expr {[dict get $figures settle_ns] > 480}]
+} -result {0.000 1}
 
 test step-post-rail {a step that runs to a rail takes the whole phase} -body {
-    set figures [run_post int1_step_post.tcl [write_table step.txt {time v(v1p) v(v1n) v(p2) v(rsts)} [step_record -3.0]]]
+    set figures [run_post int1_step_post.tcl [write_table step.txt $step_names [step_record 10e-9 10e-9 -3.0 5]]]
     expr {[dict get $figures settle_ns] > 480}
 } -result 1
+
+test step-post-chopper {the chopper's break is timed from the last p2-phase gate, early breaks are negative} -body {
+    set late [run_post int1_step_post.tcl [write_table late.txt $step_names [step_record 10e-9 10e-9 0.5 5]]]
+    set early [run_post int1_step_post.tcl [write_table early.txt $step_names [step_record 10e-9 10e-9 0.5 -2]]]
+    list [format %.1f [dict get $late chopper_margin_ns]] [format %.1f [dict get $early chopper_margin_ns]]
+} -result {5.0 -2.0}

@@ -8,8 +8,8 @@ set script [file join $root scripts stress.tcl]
 
 test stress-hierarchy {devices in nested blocks are probed by their flattened node names} -body {
     set lines [split [exec tclsh $script [file join $cases stress_deck.sp] [file join $cases stress_deck.sp]] "\n"]
-    lsearch -all -inline $lines {let stress = *}
-} -result {{let stress = vecmax(abs(v(in) - 0))} {let stress = vecmax(abs(v(out) - 0))} {let stress = vecmax(abs(v(in) - v(top)))} {let stress = vecmax(abs(v(out) - v(top)))} {let stress = vecmax(abs(v(mid) - 0))} {let stress = vecmax(abs(v(out) - 0))}}
+    lsearch -all -inline $lines {let on = *}
+} -result {{let on = ((v(in) - 0) gt 0.5) or ((v(in) - v(out)) gt 0.5)} {let on = ((v(top) - v(in)) gt 0.5) or ((v(out) - v(in)) gt 0.5)} {let on = ((v(mid) - 0) gt 0.5) or ((v(mid) - v(out)) gt 0.5)}}
 
 test stress-missing-block {a block that no netlist defines fails} -body {
     exec tclsh $script [file join $cases stress_missing.sp]
@@ -19,26 +19,39 @@ test stress-missing-file {a netlist that cannot be read fails} -body {
     exec tclsh $script [file join $cases stress_deck.sp] [file join $cases absent.spice]
 } -returnCodes error -match glob -result {*cannot read*}
 
-# Run a deck in ngspice with its stress probes and read the two figures
-proc stress_figures {first second} {
+# Run a case deck in ngspice with its stress probes and read the figures
+proc stress_run {case map} {
     global cases script env
-    set folder [file join [tcltest::temporaryDirectory] stress_$first$second]
+    global stress_runs
+    set folder [file join [tcltest::temporaryDirectory] stress_[incr stress_runs]]
     file mkdir $folder
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set handle [open [file join $cases stress_order.sp] r]
+    set handle [open [file join $cases $case] r]
     set deck [read $handle]
     close $handle
-    set deck [string map [list "first=1.0 second=2.0" "first=$first second=$second" ".end\n" ".include probes.ctl\n.end\n"] $deck]
+    set deck [string map [concat $map [list ".end\n" ".include probes.ctl\n.end\n"]] $deck]
     set handle [open [file join $folder deck.sp] w]
     puts $handle $deck
     close $handle
-    exec tclsh $script [file join $cases stress_order.sp] > [file join $folder probes.ctl]
+    exec tclsh $script [file join $cases $case] > [file join $folder probes.ctl]
     set log [exec env PDK=ihp-sg13g2 sh -c "cd $folder && ngspice -b deck.sp 2>&1"]
-    regexp -line {^vgs_max = (\S+)} $log -> vgs
-    regexp -line {^vds_max = (\S+)} $log -> vds
-    return [list [format %.3f $vgs] [format %.3f $vds]]
+    set figures {}
+    foreach name {vgs_max vgd_max vds_max rail_excess_v} {
+        if {[regexp -line "^$name = (\\S+)" $log -> value]} {
+            dict set figures $name [format %.3f $value]
+        }
+    }
+    regexp -line {^farthest past a rail: (\S+)} $log -> node
+    dict set figures node $node
+    return $figures
 }
 
+proc stress_figures {first second} {
+    set figures [stress_run stress_order.sp [list "first=1.0 second=2.0" "first=$first second=$second"]]
+    list [dict get $figures vgs_max] [dict get $figures vds_max]
+}
+
+set stress_runs 0
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
@@ -46,3 +59,8 @@ if {![info exists env(PDK_ROOT)]} {
 test stress-order {the largest value wins in either order} -body {
     list [stress_figures 1.0 2.0] [stress_figures 2.0 1.0]
 } -result {{2.000 0.500} {2.000 0.500}}
+
+test stress-off-device {an off device adds no drain stress, and a node past the supply is named apart} -body {
+    set figures [stress_run stress_off.sp {}]
+    list [dict get $figures vds_max] [dict get $figures vgd_max] [dict get $figures rail_excess_v] [dict get $figures node]
+} -result {1.000 1.000 0.600 high}
