@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := integrator1 integrator2 comparator bias phase_generator
-DECKS := modulator startup int1_step int1_offset
+DECKS := modulator startup int1_step int1_offset phase_generator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STRESS := $(DECKS:%=build/stress/%.ctl)
 CONFIG := signoff/modulator.toml
