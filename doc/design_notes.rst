@@ -1,10 +1,68 @@
 Design notes
 ============
 
-Each design failure met while the first cut was built is kept here with its cause and its fix. Figures name the run or deck that gave them.
+Each design failure met while the blocks were built is kept here with its cause and its fix. Figures name the run or deck that gave them.
 
 Phase generator
 ---------------
+
+The phase generator has 68 MOS devices and four MIM units. The first cut had 166 devices, and because every bench runs the phase generator and its edges set ngspice's time step, this design drives each line from a single gate and leaves as few distinct switching instants as the timing allows. P1B is a NAND of CLK and P2D_OVER, P2 is a NOR of CLK and P1D_TAIL, and the other phase lines are inverters. A weak inverter that charges one MIM unit (P1_RAMP, P2_RAMP) sets the lag of p1d and p2d. A second ramp of the same kind, weak in one direction only (P1D_TAIL, P2D_OVER), keeps the next phase off for about 3 ns after the delayed phase has fallen, so the non-overlap is about twice the lag. Two cross-coupled AOI gates drive CHA and CHB and hold the chopper state. They flip while P1 is high, in the direction that a master latch holds, and the master is open only during p2. RSTSB is the NOR of RST and a held state that clears between the fall of p1 and the fall of p1d, so reset asserts at once and ends just after the falling clock edge, before p2 starts.
+
+In reset and with CHOP low the master requests state A, so the chopper is in state A from the next start of p1 and stays there. After an asynchronous assertion it can therefore stay in state B for up to one period. The first state after a release is state A during the p2 of the release and state B from the next p1, at every corner and crossing run, as in the first cut at typical. The reset state is taken from RST in one window of 2 to 4 ns a period, so RST falling inside that window can leave it undecided for a moment. The first cut's synchroniser of two flip-flops gave such a case a whole period to resolve, and released reset one period later.
+
+The phase_generator bench drives the block through 200 Ohm with 2 ns edges from a supply ramp with reset held for four cycles, and then releases reset during p1. CHOP is held low from cycle 10 to cycle 14, and a second reset is asserted and released during p2. The load of each line is the gate of every switch and logic input that the line reaches in integrator one, integrator two and the comparator, summed by device type and length, with channels held at 1.5 V, plus 50 fF of wire. The figures below come from ``signoff sim signoff/modulator.toml phase_generator`` at the three corners and with ``--at`` at the crossings, on the schematic of commit bf8ce90, mode 0. Mode 1 gave the same figures at typical. Times are taken at half the supply, and the order margin is from the later of p1d's fall and p1db's rise to the earlier of p2's rise and p2b's fall (and the same with the phases swapped).
+
+=================  ================  ============  ============  ============  ============  =============
+Run                Non-overlap (ns)  Lag (ns)      Order margin  Chopper       Slowest       Reset release
+                                                   (ns)          margin (ns)   edge (ns)     (ns)
+=================  ================  ============  ============  ============  ============  =============
+tt                 5.68 to 6.13      2.69 to 2.94  1.72          3.74          1.30          2.39
+ss_cold            6.63 to 7.00      3.08 to 3.28  2.11          4.25          1.30          2.54
+ff_hot             4.92 to 5.37      2.35 to 2.60  1.42          3.34          1.28          2.27
+ss, 85 C, 3.0 V    8.89 to 9.37      4.18 to 4.39  2.82          5.77          1.83          3.27
+ff, -40 C, 3.6 V   3.59 to 3.97      1.71 to 1.94  1.02          2.39          0.90          1.77
+ff, 85 C, 3.0 V    5.95 to 6.40      2.77 to 3.01  1.71          4.04          1.38          2.68
+=================  ================  ============  ============  ============  ============  =============
+
+The chopper margin runs from the fall of p2d to the first fall of CHA or CHB, and the release from the falling clock edge to the fall of RSTS. CHB rises 0.63 to 0.79 ns after CHA falls (and the other way round) at the three corners. The later of CHA's fall and CHAB's rise comes 0.28 to 0.37 ns before the earlier of CHB's rise and CHBB's fall. The chopper settles 2.1 to 2.3 ns after p1 rises. RSTS rises 1.28 to 1.36 ns after RST at the three corners. At the two outer crossings the non-overlap and lag windows are missed (up to 9.37 ns and 4.39 ns at ss, 85 C, down to 3.59 ns and 1.71 ns at ff, -40 C), as they were in the first cut. The order of the edges, which is what the integrators need, holds with at least 1.02 ns in every run. The crossings keep each corner's own resistor and capacitor models (wcs at ss, bcs at ff), because ``--at`` sets only the temperature, the supply and parameters.
+
+With this block, int1_offset gave 8.2 uV (sample 1) and 36.0 uV (sample 2) at typical in mode 0 (``signoff sim signoff/modulator.toml int1_offset --corner tt --samples 2 --at mode=0``), and int1_step settled in 56.8 to 108.8 ns in mode 1 over the three corners and -40, 27 and 85 C, with the full 0.500 V step (``--corner tt,ss_cold,ff_hot --at mode=1``).
+
+Reset released inside p2
+   In the first version the held reset state cleared in the window from the rise of p2 to the rise of p2d. RSTS then fell 11 ns after the falling clock edge at typical, about 4 ns into p2, while Cs1 already faced the virtual ground and Ci1 was still shorted. The step bench would also have taken the following p2 as the first integration phase. The window is now from the fall of p1 to the fall of p1d, which starts with the falling clock edge and ends before p2 rises.
+
+Lag and non-overlap at ss_cold
+   With ramp devices of 0.4 um (NMOS) and 0.9 um (PMOS) the lag was 4.3 to 4.5 ns and the non-overlap 8.8 to 9.2 ns at ss, -40 C and 3.0 V, in a plain ngspice copy of the bench with the kit's ss models. The ramp devices are now 0.6 and 1.4 um, which centres both windows between ss_cold and ff_hot.
+
+Edges at the slow crossing
+   At ss, 85 C and 3.0 V, CHA and CHB rose in 2.10 ns and P2 in 2.04 ns. The AOI and NOR pull-ups and the P1D and P2D drivers were widened, and the slowest edge at that crossing is now 1.83 ns.
+
+Stack nodes past the rails
+   The largest abs(Vds) that the bench prints, 3.48 V at typical and 3.78 V at ff_hot, is on a series device of an AOI gate. Its inner node (CHA_N, RESET_HELD_N) floats for a moment and is kicked about 0.2 V below AVSS when P1 or P1B switches (CHA_N reaches -0.195 V at typical). The lines themselves stay within 12 mV of the rails and the ramps within 4 mV. The design was not changed for this.
+
+Simulation cost
+   The cost was measured with plain ngspice on copies of the decks that signoff wrote, with ``rusage all`` after the transient, gear at reltol 1e-4 on KLU, at typical in mode 0. The first cut is the block of commit a55f1db. Each pair ran side by side on the shared 8-core machine (load average about 5).
+
+   ===========================================  ==========  ========  ========  ==========  =============
+   Run                                          Block       Accepted  Rejected  Iterations  Analysis time
+   ===========================================  ==========  ========  ========  ==========  =============
+   phase_generator bench, 28 cycles             first cut   24,510    9,403     113,296     90.8 s
+   phase_generator bench, 28 cycles             this one    15,175    4,977     64,211      25.7 s
+   int1_offset, sample 1, first 24 cycles       first cut   20,393    7,797     95,339      133.0 s
+   int1_offset, sample 1, first 24 cycles       this one    12,861    4,277     55,996      50.4 s
+   ===========================================  ==========  ========  ========  ==========  =============
+
+   Alone, the time points a cycle fell from 1,211 to 720 (59 %) and the time from 3.24 s to 0.92 s a cycle (28 %). In the offset bench they fell from 1,175 to 714 points (61 %) and from 5.5 s to 2.1 s a cycle (38 %). Earlier runs of the same two offset decks, each beside another run, took 112.0 s and 43.3 s.
+
+   The aim of 40 % of the points alone is missed. A stand-in that only buffers CLK onto every line (a cost experiment, never a bench) costs 362 points a cycle in the same bench, 30 % of the first cut, for the two clock edges, the 10 ns step limit and the supply ramp. The timing needs three more distinct instants after each clock edge (the delayed phase, the other phase and its delayed phase), and here each costs about 60 points, accepted and rejected. In a trial, halving the drivers' widths saved about 12 % of the points but left edges near 2 ns at typical, so the present sizes keep every edge at or under 1.83 ns in every run above.
+
+Device count
+   The 68 devices are 42 in the gates that drive the fourteen lines (the NAND, two NOR gates, two AOI gates and nine inverters), 8 in the four ramps, 12 in the chopper's master latch and its input gate, and 6 in the held reset state. The plan's figure of about 60 is missed by 8.
+
+First cut
+~~~~~~~~~
+
+The entries below concern the first cut, which this design replaced. Their figures are the first cut's.
 
 Non-overlap across temperature
    The first delay chain (inverters of L 3 um) gave p1d a lag of 4.0 ns at typical, on the edge of the 2 to 4 ns window, and only about 1 ns between the fall of p1d and the rise of p2, because the non-overlap came from the delay chain alone. The feedback to each NOR gate is now taken from a further delay stage after the delayed phase, so the non-overlap no longer rests on the p1 to p1d lag alone.
