@@ -8,7 +8,9 @@ Integrator one offset, drift over 128 cycles with the input shorted and the refe
 * supply and bias rise from 0 V over 1 us, so the operating point is the unpowered one;
 * the clock starts once they are up, and every later event counts from its start
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
-ibias avdd ibias pwl(0 0 {ramp} 10u)
+* the bias current rises over the second half of the ramp, as a reference on the same supply would,
+* so the current source never lifts IBIAS above AVDD
+ibias avdd ibias pwl(0 0 {ramp/2} 0 {ramp} 10u)
 rbias avdd ibias 10meg
 vmode mode_s 0 pwl(0 0 {ramp} {mode*vdd})
 rmode mode_s mode_pin 200

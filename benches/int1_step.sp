@@ -2,14 +2,16 @@ Integrator one, 0.5 V output steps in both chopper states after reset
 .param vdd=3.3 mode=0
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=200n
-.param first={ramp+5.5*per}
+.param first={ramp+4.5*per}
 .csparam per_s={per}
 .csparam first_s={first}
 
 * supply and bias rise from 0 V over 200 ns, so the operating point is the unpowered one;
 * the clock starts once they are up, and every later event counts from its start
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
-ibias avdd ibias pwl(0 0 {ramp} 10u)
+* the bias current rises over the second half of the ramp, as a reference on the same supply would,
+* so the current source never lifts IBIAS above AVDD
+ibias avdd ibias pwl(0 0 {ramp/2} 0 {ramp} 10u)
 rbias avdd ibias 10meg
 vmode mode_s 0 pwl(0 0 {ramp} {mode*vdd})
 rmode mode_s mode_pin 200
@@ -24,7 +26,7 @@ rcm cm_s vcm 100
 
 * +FS with D low for the first integration phase after reset (chopper state A, v1 up by 0.5 V),
 * then -FS sampled in the next p1 with D high for the second (state B, v1 down by 0.5 V).
-* Reset ends at the start of p2 two falling clock edges after RST falls, so the first phase starts at 5.5 periods.
+* Reset ends at the start of p2 on the falling clock edge after RST falls, so the first phase starts 4.5 periods after the clock.
 vinp inp_s 0 pwl(0 0 {ramp} 2.0 {first+0.2*per} 2.0 {first+0.2*per+10n} 1.0)
 rinp inp_s inp 2.5k
 vinn inn_s 0 pwl(0 0 {ramp} 1.0 {first+0.2*per} 1.0 {first+0.2*per+10n} 2.0)

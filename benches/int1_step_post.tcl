@@ -57,6 +57,7 @@ foreach state {a b} start $starts before $befores {
     measure::report ideal_${state}_v $ideal
     measure::report step_${state}_v [expr {[measure::value_at $times $v1 $stop] - $begin}]
     measure::report settle_${state}_ns [expr {1e9 * $settle}]
+    measure::report cha_in_$state [expr {[measure::value_at $times [measure::column $table v(cha)] [expr {0.5 * ($start + $stop)}]] > 0.5 * $high ? 1 : 0}]
 
     # Margin from the last p2-phase switch turning off to the first chopper switch breaking, within the next half period
     set window_end [expr {$stop + 0.5 * $period}]

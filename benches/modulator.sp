@@ -28,7 +28,9 @@ vinn inn_s 0 pwl(0 0 {ramp} 1.25 {t_flip} 1.25 {t_flip+10n} 1.75)
 rinn inn_s inn 2.5k
 
 * bias current hung from AVDD
-ibias avdd ibias pwl(0 0 {ramp} 10u)
+* the bias current rises over the second half of the ramp, as a reference on the same supply would,
+* so the current source never lifts IBIAS above AVDD
+ibias avdd ibias pwl(0 0 {ramp/2} 0 {ramp} 10u)
 rbias avdd ibias 10meg
 
 * control pins through 200 Ohm with 2 ns edges, reset for 8 cycles before each record

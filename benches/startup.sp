@@ -5,7 +5,6 @@ Modulator start-up from 0 V with reset held
 .param ramp=10u
 .csparam ramp_s={ramp}
 .csparam per_s={per}
-.csparam mode_s={mode}
 
 * supplies, references and bias ramp together over 10 us
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
@@ -16,7 +15,9 @@ vrefn refn_s 0 pwl(0 0 {ramp} 1.0)
 rrefn refn_s vrefn 100
 vcm cm_s 0 pwl(0 0 {ramp} 1.5)
 rcm cm_s vcm 100
-ibias avdd ibias pwl(0 0 {ramp} 10u)
+* the bias current rises over the second half of the ramp, as a reference on the same supply would,
+* so the current source never lifts IBIAS above AVDD
+ibias avdd ibias pwl(0 0 {ramp/2} 0 {ramp} 10u)
 rbias avdd ibias 10meg
 
 * bridge at zero input through 2.5 kOhm a side
@@ -55,8 +56,7 @@ let leg1a = @n.xdut.xbias.xmc1.nsg13_hv_nmos[ids]
 let leg1b = @n.xdut.xbias.xmc2.nsg13_hv_nmos[ids]
 let leg2a = @n.xdut.xbias.xmc3.nsg13_hv_nmos[ids]
 let leg2b = @n.xdut.xbias.xmc4.nsg13_hv_nmos[ids]
-let mode = 0 * time + mode_s
-wrdata startup.txt v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) leg1a leg1b leg2a leg2b mode
+wrdata startup.txt v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) leg1a leg1b leg2a leg2b
 .endc
 
 .include ../build/stress/startup.ctl

@@ -6,7 +6,6 @@ set table [measure::record startup.txt $argv]
 set times [measure::column $table time]
 set clock [measure::column $table v(clk)]
 set common [measure::column $table v(vcm)]
-set mode [lindex [measure::column $table mode] 0]
 set outputs {}
 foreach {plus minus} {v1p v1n v2p v2n} {
     set sum [measure::column $table v(xdut.$plus)]
@@ -20,7 +19,6 @@ set legs [lmap name {leg1a leg1b leg2a leg2b} {lmap value [measure::column $tabl
 set cm_tolerance 0.01
 set cm_band 0.05
 set leg_tolerance 0.02
-set leg_nominal [expr {5e-6 * (1 + $mode)}]
 set leg_band 0.2
 
 # Sample every state just before each rising clock edge
@@ -29,6 +27,10 @@ set edges [lrange [measure::crossings $times $clock $level rise] 1 end]
 if {[llength $edges] < 2} {
     error "the clock ran for fewer than two cycles"
 }
+
+# The clock tells the mode: 1.024 MHz in mode 0, 2.048 MHz in mode 1
+set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+set leg_nominal [expr {$period < 0.75e-6 ? 10e-6 : 5e-6}]
 set samples [lmap edge $edges {expr {$edge - 5e-9}}]
 set window [llength $samples]
 set end [lindex $samples end]

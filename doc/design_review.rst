@@ -83,3 +83,88 @@ Second review
      - medium
      - Not built yet. Once integrator one is drawn, the model bench must simulate its extracted netlist at each corner for weights, gain, swing, settling and noise, fail when that netlist is missing, and print where each parameter came from.
      - pending (model)
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and run at typical in both modes, with int1_step at ff_hot and the phase generator with integrator one at four crossings. A second run measured its simulation cost. The rows below keep what was found and what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The chopper flips on the clock edge that ends p2, so it breaks while integrator one's top-plate and DAC switches are still turning off. With the first-cut phase generator the step bench measured the break 2.8 to 3.8 ns before the last p2-phase switch gate turned off (tt, both modes, -40 to 85 C).
+     - medium
+     - The chopper state now flips while p1 is high, from a master latch that is open only in p2, so the break follows p1's rise. The step bench measures the margin from the last p2-phase switch gate of integrator one turning off (P2, P2B, P2D, P2DB and the four DAC switch gates) to the first chopper switch breaking, after both chopper states.
+     - ``int1_step`` (row ``int1_chopper_break``, at least 0 ns, at every corner, mode and temperature)
+   * - R12
+     - Reset clears the chopper divider, so the step bench settled only the state-A phase and the loop bench held state A. The crossed paths of state B were never settled or probed.
+     - medium
+     - The step bench settles two phases after reset: state A with +FS and D low (v1 up by 0.5 V), then state B with -FS sampled in the p1 before and D high (v1 down by 0.5 V). Each phase's ideal step is computed from the sampled input, D and the reference, and both are printed with the chopper state read in each phase. ``settle_ns`` is the worse of the two. The loop bench probes both chopper states and prints the worse margin.
+     - ``int1_step`` (rows ``int1_settle_fast``, ``int1_settle_slow``), ``int1_loop`` (rows ``int1_pm_dm``, ``int1_pm_cm``)
+   * - R13
+     - The largest abs(Vds) counted a node that floats past a rail across a device that is off (3.96 V at ff, 3.6 V, -40 C, on a NOR gate's series node of the DAC logic).
+     - low
+     - The stress probes count abs(Vgs), abs(Vgd) and abs(Vds) only while a device conducts (0.5 V of gate drive at either end of its channel), and name every node more than 0.1 V past a rail apart, with ``rail_excess_v`` for the largest.
+     - ``vgs_max``, ``vgd_max``, ``vds_max`` and ``rail_excess_v`` of every bench with stress probes; tests of the probe script
+   * - R14
+     - int1_step and int1_offset shorted integrator two's bias legs and loaded integrator one with a copy of integrator two's input network whose switches were smaller than the cell's.
+     - low to medium
+     - Both benches load integrator one with integrator two itself, fed from the bias cell as in the modulator. D comes from a source through 200 Ohm, the one stand-in of the block benches.
+     - ``int1_step``, ``int1_offset``
+   * - R15
+     - CI took 109 minutes at the landing of the first cut against its 120-minute limit. The phase generator alone set the time step (832 accepted and 303 rejected points a cycle).
+     - high
+     - A phase generator of 68 devices with each line driven by one gate, no stress rerun in the offset bench, and the simulator options checked on every bench (see the design notes).
+     - CI wall time of the landing, with the points and seconds a cycle before and after in the design notes
+   * - R16
+     - Five runs at -40 C stopped in their supply ramp with "timestep too small", at regenerative events: a latch of the phase generator or the comparator resolving while the supply passes 0.8 to 1.4 V.
+     - high
+     - See the design notes (stalls in the supply ramp).
+     - every corner run of ``mean_pos``, ``mean_neg``, ``int1_offset`` and ``startup``
+
+Review of the work orders for corners, layout and model
+-------------------------------------------------------
+
+The work orders that follow the first cut were read against the plan, the locked limits, the landed benches and the sign-off command's behaviour. Nothing was simulated for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The loop bench found its probe points by instance name, but the extracted netlist renames every device, so every extracted loop run would fail as a run that can't run.
+     - high
+     - The loop bench finds the Ci and Cc pairs, the gates it breaks and the devices whose saturation it checks by model and nets.
+     - a parser test on a short netlist written by hand in the extracted form; ``int1_loop`` on the extracted netlist (row ``int1_pm_dm`` of the integrator1 configuration)
+   * - R18
+     - The CI estimate summed the runs over 8 cores, but the longest run, the fault phase and the second configuration come on top of that sum.
+     - high
+     - The estimate is the larger of the longest run and the sum over 8 cores, plus the fault phase and the integrator1 configuration.
+     - CI wall time of the landing
+   * - R19
+     - A state-B step with the input held at +FS and D high moves v1 by 0.25 (1 - 1) = 0, so the bench would read a good circuit as never settled.
+     - medium
+     - The input is switched to -FS before the state-B sampling phase, and each ideal step comes from the sampled input and D.
+     - ``int1_step`` (rows ``int1_settle_fast``, ``int1_settle_slow``) and its tests
+   * - R20
+     - A start-up read against its own end value passes outputs stuck at a rail or a bias leg that is off, because they are constant from the first cycle.
+     - medium
+     - Each end value must also lie in an absolute band: common modes within 50 mV of VCM, bias legs within 20 % of 5 or 10 uA. Otherwise the bench reads the whole window.
+     - ``startup`` (row ``startup``) and its stuck-output and leg-off tests
+   * - R21
+     - The fault build netlisted only the schematics, so a fault copy kept the unpatched layout, and a clean clone had no layout at all.
+     - medium
+     - The layout is a file target of plain ``make``.
+     - the faults on ``int1_settle_fast`` and on LVS

@@ -278,20 +278,19 @@ test margin-no-crossing {a loop gain under one everywhere has no margin} -body {
 } -result 0
 
 # Start-up record whose output common mode is 30 mV off until a given cycle, with settled bias legs
-proc startup_record {late {stuck ""} {leg 5e-6}} {
+proc startup_record {late {stuck ""} {leg 5e-6} {period 1e-6}} {
     set rows {}
-    set period 1e-6
     for {set cycle 0} {$cycle < 30} {incr cycle} {
         foreach fraction {0.0 0.5 0.9} clock {0 3.3 0} {
             set time [expr {($cycle + $fraction) * $period}]
             set error [expr {$cycle < $late ? 0.03 : 0.0}]
             set v1 [expr {$stuck eq "" ? 1.5 + $error : $stuck}]
-            lappend rows [list $time $clock 1.5 $v1 $v1 1.5 1.5 $leg $leg [expr {-$leg}] $leg 0]
+            lappend rows [list $time $clock 1.5 $v1 $v1 1.5 1.5 $leg $leg [expr {-$leg}] $leg]
         }
     }
     return $rows
 }
-set startup_names {time v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) leg1a leg1b leg2a leg2b mode}
+set startup_names {time v(clk) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) leg1a leg1b leg2a leg2b}
 
 test startup-post {the first cycle from which every state stays settled is counted} -body {
     set early [run_post startup_post.tcl [write_table early.txt $startup_names [startup_record 3]]]
@@ -308,6 +307,12 @@ test startup-post-leg-off {a bias leg that carries no current never started} -bo
     set figures [run_post startup_post.tcl [write_table off.txt $startup_names [startup_record 0 "" 0.0]]]
     dict get $figures ready_cycles
 } -result 29
+
+test startup-post-mode {at 2.048 MHz the legs must carry 10 uA, so 5 uA there never started} -body {
+    set fast [run_post startup_post.tcl [write_table fast.txt $startup_names [startup_record 3 "" 10e-6 0.48828125e-6]]]
+    set half [run_post startup_post.tcl [write_table half.txt $startup_names [startup_record 3 "" 5e-6 0.48828125e-6]]]
+    list [dict get $fast ready_cycles] [dict get $half ready_cycles]
+} -result {3 29}
 
 test startup-post-offset {a common mode that settles 30 mV from VCM is ready, and its error is printed with its sign} -body {
     set figures [run_post startup_post.tcl [write_table offset.txt $startup_names [startup_record 40]]]
@@ -363,8 +368,8 @@ test step-post {each state settles in ln(1000) time constants, the slower one co
 
 test step-post-ideal {the ideal steps follow the sampled input and the decision, with their signs} -body {
     set figures [run_post int1_step_post.tcl [write_table step.txt $step_names [step_record 10e-9 10e-9 0.5 5]]]
-    lmap name {u_a_v d_a ideal_a_v u_b_v d_b ideal_b_v} {format %.3f [dict get $figures $name]}
-} -result {1.000 -1.000 0.500 -1.000 1.000 -0.500}
+    lmap name {u_a_v d_a ideal_a_v u_b_v d_b ideal_b_v cha_in_a cha_in_b} {format %.3f [dict get $figures $name]}
+} -result {1.000 -1.000 0.500 -1.000 1.000 -0.500 1.000 0.000}
 
 test step-post-decision {with D high in the first phase its ideal step is zero, so a 0.5 V step never settled} -body {
     set figures [run_post int1_step_post.tcl [write_table step.txt $step_names [step_record 10e-9 10e-9 0.5 5 1]]]
