@@ -3,12 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := integrator1 integrator2 comparator bias phase_generator
-DECKS := modulator startup int1_step int1_offset
+DECKS := modulator startup int1_step int1_offset comparator bias overload
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STRESS := $(DECKS:%=build/stress/%.ctl)
 CONFIG := signoff/modulator.toml
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs
+OVERLOAD_CORNERS := tt,ss_cold
 
-.PHONY: all sim check test clean
+.PHONY: all sim check test clean crossings overload
 
 all: $(NETLISTS) $(STRESS)
 
@@ -35,6 +38,25 @@ check: all
 
 test:
 	tclsh tests/all.tcl
+
+# Run each block's shortest bench at the crossings, and the comparator and bias also at tt.
+# Every bench runs even when one before it fails; the target fails at the end if any did.
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; \
+	for run in comparator:tt,$(CROSSING_CORNERS) bias:tt,$(CROSSING_CORNERS) int1_step:$(CROSSING_CORNERS) \
+	        int1_loop:$(CROSSING_CORNERS) int2_loop:$(CROSSING_CORNERS) phase_generator:tt,$(CROSSING_CORNERS); do \
+	    bench=$${run%%:*}; corners=$${run#*:}; \
+	    echo "== $$bench at $$corners, log in build/crossings/$$bench.log"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corners -j 2 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	    grep -E '^(row |SIGNOFF )' build/crossings/$$bench.log || true; \
+	done; \
+	exit $$status
+
+# Run the whole modulator at 0.9 FS in both modes, at tt and at the corner with the least swing
+overload: all
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) overload --corner $(OVERLOAD_CORNERS) --at mode=0,1 -j 2 --out build/crossings/overload 2>&1 | tee build/crossings/overload.log
 
 clean:
 	rm -rf build

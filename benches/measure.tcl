@@ -218,6 +218,49 @@ proc measure::extremes {times values start stop} {
     return [list $low $high]
 }
 
+# Durations of the edges from one level to the other that end after a time, rising and falling alike.
+# Each edge starts at the last crossing of its near level before it reaches the far one,
+# so a runt that turns back before the far level is no edge.
+proc measure::edge_times {times values low high start} {
+    set durations {}
+    foreach direction {rise fall} {
+        set near [crossings $times $values [expr {$direction eq "rise" ? $low : $high}] $direction]
+        set far [crossings $times $values [expr {$direction eq "rise" ? $high : $low}] $direction]
+        foreach end $far {
+            if {$end <= $start} {
+                continue
+            }
+            set begin ""
+            foreach time $near {
+                if {$time > $end} {
+                    break
+                }
+                set begin $time
+            }
+            if {$begin ne ""} {
+                lappend durations [expr {$end - $begin}]
+            }
+        }
+    }
+    return $durations
+}
+
+# Input at which a run of decisions over a monotonic sweep changes from one bit to the other,
+# taken half-way between the two inputs around the first change. A sweep that never changes
+# gives its lowest input when every bit is 1 and its highest when every bit is 0.
+proc measure::switch_point {levels bits} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $bits]} {
+        error "a sweep needs at least two decisions, each with its input"
+    }
+    set first [lindex $bits 0]
+    for {set index 1} {$index < [llength $bits]} {incr index} {
+        if {[lindex $bits $index] != $first} {
+            return [expr {0.5 * ([lindex $levels [expr {$index - 1}]] + [lindex $levels $index])}]
+        }
+    }
+    return [expr {$first ? [tcl::mathfunc::min {*}$levels] : [tcl::mathfunc::max {*}$levels]}]
+}
+
 # Subtract one waveform from another, sample by sample
 proc measure::difference {plus minus} {
     set result {}
