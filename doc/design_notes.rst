@@ -96,3 +96,84 @@ Common-mode shift from the CMFB switches
 
 Bias margin at ff
    The device that sets the CMFB reference had only 42 mV of saturation margin at ff in mode 1. Halving its width raised its Vgs and the margin to 63 mV.
+
+Crossings
+---------
+
+Before the corners count as closed, each block's shortest bench runs once, outside CI, at the crossings of the supply, temperature and process ranges. The corners and rows are in `benches/crossings.toml`, which lies outside `signoff/`, so CI never runs it. You run the block benches with `make crossings` and the whole modulator at 0.9 FS with `make overload`. Their logs go to `build/crossings/`.
+
+============ ======= ======================== ====== =========== ======
+Corner       Devices Resistors and capacitors AVDD   Temperature VDDL
+============ ======= ======================== ====== =========== ======
+ss_hot       ss      wcs                      3.0 V  85 C        1.08 V
+ff_cold      ff      bcs                      3.6 V  -40 C       1.32 V
+ff_hot_low   ff      bcs                      3.0 V  85 C        1.08 V
+ff_wcs       ff      wcs                      3.6 V  85 C        1.32 V
+ss_bcs       ss      bcs                      3.0 V  -40 C       1.08 V
+============ ======= ======================== ====== =========== ======
+
+Note that ss_hot and ff_cold are also points of the sign-off configuration's temperature sweep (ss_cold at 85 C and ff_hot at -40 C), so the integrator figures there repeat those of CI. Every bench runs in both modes. The runs have no mismatch.
+
+Comparator bench
+   The comparator is clocked by the phase generator, and its inputs come from a differential source through 12.4 kOhm (mode 0) or 7.5 kOhm (mode 1) and 0.65 pF a side, which stand for integrator two's output in p1. An AC run of integrator two held in p1 with its bias (the loop bench's netlist with its 1 GOhm DC paths, tt, 27 C) gave an output impedance that is flat at those resistances up to a few MHz, the 1/(gm β) of its closed loop, and 0.6 to 0.7 pF above 50 MHz, which is Cc and Cr with Ci2 in series with the virtual ground. D and DB carry the 50 fF wire of the top netlist and the gates of both integrators' DAC logic. DOUT and DCLK each drive one sg13g2_inv_1 on VDDL and 20 fF.
+
+   The bench makes 16 decisions at +/-1 mV and +/-1.4 V, alternating so that the latch changes state each time, then ramps the input from -25 to +25 mV and back, in 1 mV steps between -5.5 and +5.5 mV. The offset is the mean of the rising and falling thresholds, each taken half-way between the inputs on either side of the change, so it is resolved to 0.5 mV. Without mismatch it is the systematic offset only. The decision time runs from the rise of p1 to the later of D and DB crossing AVDD/2. The kickback is the largest difference between an input and its source over a window from 0.1 period before p1 rises to 0.6 period after, clear of the input's steps.
+
+Bias bench
+   The bias cell feeds both integrators, instantiated whole and held in reset in p1 through 200 Ohm lines. Only the diode-connected devices of each local bias stack carry the legs' current, so the held phase sets no current. The bench ramps the supply from 0 V and reads each leg at its cascode (ids of XMC1 to XMC4) over the last of 10 us, and the saturation margin (Vds - Vdsat) of the cascodes and mirrors that carry current at the end, the second mirror only in mode 1. In every run the legs' averages over 7 to 8 us and over 9 to 10 us agree to the printed digits (drift_na = 0), so the legs have settled.
+
+Results
+   The block benches ran with `make crossings` on commit d0d2600 (36 minutes on 2 cores, 71 CPU minutes). The sign-off extremes ss_cold and ff_hot were run for the comparator and the bias cell alone, which have no bench in CI, with `signoff sim benches/crossings.toml comparator --corner ss_cold,ff_hot -j 2` (and the same for bias) on commit 82eb2b3. Each figure is the worse of the two modes.
+
+   ============ ========== =========== ========== ========= ============ ==================
+   Corner       Decision   Kickback    Kickback,  DOUT and  Wrong sign   Largest abs(Vgs),
+                at 1 mV    (one side)  differ.    DCLK edge (pos., neg.) abs(Vds)
+   ============ ========== =========== ========== ========= ============ ==================
+   Budget       50 ns      10 mV                  20 ns     0, 0
+   tt           2.36 ns    6.56 mV     5.10 mV    0.54 ns   0, 0         3.50 V, 3.61 V
+   ss_hot       3.17 ns    5.92 mV     4.63 mV    0.81 ns   0, 0         3.17 V, 3.26 V
+   ff_cold      1.71 ns    7.28 mV     5.58 mV    0.36 ns   0, 0         3.83 V, 3.96 V
+   ff_hot_low   2.56 ns    6.81 mV     5.01 mV    0.63 ns   0, 0         3.18 V, 3.25 V
+   ff_wcs       2.51 ns    7.15 mV     5.19 mV    0.52 ns   0, 0         3.82 V, 3.87 V
+   ss_bcs       2.20 ns    6.05 mV     4.95 mV    0.58 ns   0, 0         3.19 V, 3.31 V
+   ss_cold      2.19 ns    6.05 mV     4.95 mV    0.58 ns   0, 0         3.19 V, 3.31 V
+   ff_hot       2.51 ns    7.15 mV     5.19 mV    0.52 ns   0, 0         3.82 V, 3.87 V
+   ============ ========== =========== ========== ========= ============ ==================
+
+   Every comparator budget is met at every corner. In every run both ramp thresholds lie between the decisions at -0.5 and +0.5 mV, so the offset reads 0 mV within its 0.5 mV resolution against the budget of 20 mV. The largest abs(Vgs) is on the inverter that the latch output drives (XM13 or XM15), from the latch's overshoot above AVDD at the start of reset, and the largest abs(Vds) is in the phase generator.
+
+   ============ ================ ================= ====================
+   Corner       Legs, mode 0     Legs, mode 1      Saturation margin,
+                                                   mode 0 and mode 1
+   ============ ================ ================= ====================
+   tt           5.061 to 5.062   10.068 to 10.071  646 and 396 mV
+   ss_hot       5.041 to 5.042   10.016 to 10.029  233 and -101 mV
+   ff_cold      5.081 to 5.082   10.109 to 10.111  646 and 542 mV
+   ff_hot_low   5.054 to 5.055   10.046 to 10.050  487 and 167 mV
+   ff_wcs       5.084 to 5.085   10.109 to 10.111  553 and 419 mV
+   ss_bcs       5.038 to 5.039   10.023 to 10.028  315 and 50 mV
+   ss_cold      5.038 to 5.039   10.023 to 10.028  315 and 50 mV
+   ff_hot       5.084 to 5.085   10.109 to 10.111  553 and 419 mV
+   ============ ================ ================= ====================
+
+   The legs are in uA. The architecture gives the legs as 5 and 10 uA without a tolerance, so `benches/crossings.toml` holds them to +/-10 %, which every run meets. The bias path has no resistor and no capacitor at DC, so ss_bcs and ss_cold, and ff_wcs and ff_hot, give the same figures.
+
+   ============ ========================= ===================================== =====================================
+   Corner       int1_step settle_ns,      int1_loop pm_dm_deg and pm_cm_deg,    int2_loop pm_dm_deg and pm_cm_deg,
+                mode 0 and mode 1         mode 0 and mode 1                     mode 0 and mode 1
+   ============ ========================= ===================================== =====================================
+   Limit        400 and 200 ns            55 degrees                            55 degrees
+   ss_hot       160.2 and 109.6           105.4, 118.8 and 85.6, 119.1          92.2, 89.0 and 94.7, 90.7
+   ff_cold      97.6 and 57.4             96.0, 97.4 and 99.6, 102.8            89.4, 85.8 and 90.3, 86.2
+   ff_hot_low   120.2 and 76.8            102.5, 106.8 and 95.3, 115.2          90.6, 87.0 and 92.2, 87.9
+   ff_wcs       136.3 and 83.6            101.5, 103.7 and 105.1, 111.6         90.4, 87.1 and 91.6, 87.9
+   ss_bcs       110.3 and 70.2            102.4, 107.3 and 93.0, 116.2          91.5, 87.3 and 93.5, 88.5
+   ============ ========================= ===================================== =====================================
+
+   Every integrator row is met at every crossing. The largest abs(Vds) of the int1_step bench is 3.96 V at ff_cold, as at ff_hot in CI.
+
+Cascode of leg 1b at ss and 85 C (not fixed)
+   At ss_hot in mode 1 the cascode of leg 1b (XMC2, the leg into integrator one's IBB) is out of saturation by 101 mV, and the bias row fails there. Integrator one's IBB diode (XMB2, 1.2/2 um) takes 1.86 V at 10 uA, which leaves IB1B at 1.14 V, while the cascode's source sits at 0.80 V and its Vdsat is 0.44 V. The leg still delivers 10.016 uA, within 0.12 % of the other legs, because the mirror devices below the cascode keep about 0.5 V of margin, so the leg has lost its output resistance rather than its current. The same device keeps only 50 mV at ss and -40 C in mode 1, the sign-off configuration's own slow corner included. Note that the mirror devices sit at a Vds of 0.80 V with a Vdsat of about 0.31 V, so the cascode gate that the stacked diode on IBIAS sets is higher than the mirrors need.
+
+Not run yet
+   The phase generator's own bench (`benches/phase_generator.sp`) is not in this revision, so `make crossings` ends with an error at that step and its figures at the crossings are missing. The whole modulator at 0.9 FS (`make overload`, tt and ss_cold in both modes) has not been run. It prints the bit means (ideally +0.9 and -0.9) and the extremes of integrator two's outputs, differential and per side, and it has no row because the specification sets no limit at that input. Note that at ss_cold in mode 1 the modulator bench, which the overload bench copies, stops in the supply ramp with "timestep too small".

@@ -57,7 +57,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspi
 | `make` | netlists every schematic in `xschem/` into `build/netlist/` (simulation netlists with their wire loads) and writes the stress probes of each bench |
 | `make sim` | runs the modulator bench at the typical corner in both modes and prints its figures |
 | `make check` | runs `signoff run signoff/modulator.toml`, prints `signoff/pending` and runs the project's own tests; this is the command that CI runs |
-| `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (about 2 hours on 2 cores), with logs in `build/crossings/`; not part of CI |
+| `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (about 40 minutes on 2 cores), with logs in `build/crossings/`; not part of CI |
 | `make overload` | runs the whole modulator at 0.9 FS DC in both modes at tt and ss_cold, with its log in `build/crossings/`; not part of CI |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, which is the state of this first cut.
