@@ -224,6 +224,9 @@ Results
 
    The legs are in uA. The architecture gives the legs as 5 and 10 uA without a tolerance, so `benches/crossings.toml` holds them to +/-10 %, which every run meets. The bias path has no resistor and no capacitor at DC, so ss_bcs and ss_cold, and ff_wcs and ff_hot, give the same figures.
 
+Bias cascode out of saturation at ss, 85 C, mode 1
+   In the table above the cascode of leg 1b (XMC2 of the bias cell, into integrator one's IBB diode) was 101 mV out of saturation at ss_hot in mode 1, and kept only 50 mV at ss_cold in mode 1, a corner of CI. Integrator one's IBB diode takes 1.86 V at 10 uA there, and the cascode gate sat on IBIAS, two diodes of equal density above ground, while the mirrors below the cascodes had about 0.5 V of margin to spare. The cascode diodes of the reference (XMR3, XMR4) are now 16 um wide instead of 2 um, which lowers the cascode gates by about 0.2 V. ``signoff sim benches/crossings.toml bias`` then gave a margin of at least 112 mV in mode 1 (ss_hot) and 434 mV in mode 0, 222 mV at ss_cold in mode 1, and legs of 5.008 to 5.047 uA and 9.942 to 10.031 uA at tt, ss_hot, ss_cold and ff_cold. A width of 8 um left 58 mV at ss_hot. The mirrors' drains now sit below the reference diode's, which moves the legs by under 1 %.
+
    ============ ========================= ===================================== =====================================
    Corner       int1_step settle_ns,      int1_loop pm_dm_deg and pm_cm_deg,    int2_loop pm_dm_deg and pm_cm_deg,
                 mode 0 and mode 1         mode 0 and mode 1                     mode 0 and mode 1

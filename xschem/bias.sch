@@ -24,13 +24,13 @@ C {lab_pin.sym} 420 -670 2 0 {name=l5 lab=VB1}
 C {lab_pin.sym} 380 -640 0 0 {name=l6 lab=VB1}
 C {lab_pin.sym} 420 -610 2 0 {name=l7 lab=AVSS}
 C {lab_pin.sym} 420 -640 2 0 {name=l8 lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -480 0 0 {name=MR3 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -480 0 0 {name=MR3 w=16u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -510 2 0 {name=l9 lab=IBIAS}
 C {lab_pin.sym} 380 -480 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 420 -450 2 0 {name=l11 lab=VB1}
 C {lab_pin.sym} 420 -480 2 0 {name=l12 lab=AVSS}
-T {cascode diode: same density, so every leg sees Vds = VB1} 490 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -320 0 0 {name=MR4 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode diode: eight times wider, so the cascode gates sit about 0.2 V lower and a 10 uA leg stays saturated at ss, 85 C, 3.0 V} 490 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -320 0 0 {name=MR4 w=16u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -350 2 0 {name=l13 lab=IBIAS}
 C {lab_pin.sym} 380 -320 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 420 -290 2 0 {name=l15 lab=VB1}
