@@ -2,21 +2,33 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := integrator1 integrator2 comparator bias phase_generator
 DECKS := modulator startup int1_step int1_offset
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STRESS := $(DECKS:%=build/stress/%.ctl)
+LAYOUT := build/layout/integrator1.gds
 CONFIG := signoff/modulator.toml
 
-.PHONY: all sim check test clean
+.PHONY: all layout sim check test clean
 
-all: $(NETLISTS) $(STRESS)
+all: $(NETLISTS) $(STRESS) $(LAYOUT)
 
-# Netlist each schematic with its wire loads
+layout: $(LAYOUT)
+
+# Netlist each schematic
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Draw integrator one. Magic exits 0 even when its script stops on an error,
+# so the GDS, which the script writes last, must be there afterwards.
+$(LAYOUT): layout/integrator1.tcl xschem/integrator1.sch
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > $(@D)/integrator1.log 2>&1
+	@test -s $@ || { tail -5 $(@D)/integrator1.log; echo "magic wrote no $@; see $(@D)/integrator1.log"; exit 1; }
 
 # List the stress probes of every MOS device that a deck reaches
 build/stress/%.ctl: benches/%.sp netlist/modulator.spice $(NETLISTS) scripts/stress.tcl
@@ -29,6 +41,7 @@ sim: all
 
 check: all
 	signoff run $(CONFIG)
+	signoff run signoff/integrator1.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(MAKE) test

@@ -540,107 +540,3 @@ C {sg13g2_pr/cap_cmim.sym} 560 3920 0 0 {name=CDP model=cap_cmim w=12.9e-6 l=12.
 C {lab_pin.sym} 560 3890 0 1 {name=l345 lab=AVDD}
 C {lab_pin.sym} 560 3950 0 1 {name=l346 lab=IBB}
 T {holds IBB to AVDD} 520 3970 0 0 0.2 0.2 {}
-T {wire load estimates} 0 4170 0 0 0.4 0.4 {}
-T {20 fF on OTA outputs and virtual grounds, 2 fF on local nets} 0 4210 0 0 0.25 0.25 {}
-C {capa.sym} 0 4300 0 0 {name=Cw1 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 0 4270 0 1 {name=l347 lab=BOTN}
-C {lab_pin.sym} 0 4330 0 1 {name=l348 lab=AVSS}
-C {capa.sym} 280 4300 0 0 {name=Cw2 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 280 4270 0 1 {name=l349 lab=BOTP}
-C {lab_pin.sym} 280 4330 0 1 {name=l350 lab=AVSS}
-C {capa.sym} 560 4300 0 0 {name=Cw3 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 560 4270 0 1 {name=l351 lab=CMFB}
-C {lab_pin.sym} 560 4330 0 1 {name=l352 lab=AVSS}
-C {capa.sym} 840 4300 0 0 {name=Cw4 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 840 4270 0 1 {name=l353 lab=CMREF}
-C {lab_pin.sym} 840 4330 0 1 {name=l354 lab=AVSS}
-C {capa.sym} 1120 4300 0 0 {name=Cw5 value=20f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1120 4270 0 1 {name=l355 lab=COREA}
-C {lab_pin.sym} 1120 4330 0 1 {name=l356 lab=AVSS}
-C {capa.sym} 1400 4300 0 0 {name=Cw6 value=20f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1400 4270 0 1 {name=l357 lab=COREB}
-C {lab_pin.sym} 1400 4330 0 1 {name=l358 lab=AVSS}
-C {capa.sym} 1680 4300 0 0 {name=Cw7 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1680 4270 0 1 {name=l359 lab=CR_NEG_CTRL}
-C {lab_pin.sym} 1680 4330 0 1 {name=l360 lab=AVSS}
-C {capa.sym} 1960 4300 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1960 4270 0 1 {name=l361 lab=CR_NEG_OUT}
-C {lab_pin.sym} 1960 4330 0 1 {name=l362 lab=AVSS}
-C {capa.sym} 2240 4300 0 0 {name=Cw9 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2240 4270 0 1 {name=l363 lab=CR_POS_CTRL}
-C {lab_pin.sym} 2240 4330 0 1 {name=l364 lab=AVSS}
-C {capa.sym} 2520 4300 0 0 {name=Cw10 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2520 4270 0 1 {name=l365 lab=CR_POS_OUT}
-C {lab_pin.sym} 2520 4330 0 1 {name=l366 lab=AVSS}
-C {capa.sym} 2800 4300 0 0 {name=Cw11 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2800 4270 0 1 {name=l367 lab=FOLDA}
-C {lab_pin.sym} 2800 4330 0 1 {name=l368 lab=AVSS}
-C {capa.sym} 0 4520 0 0 {name=Cw12 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 0 4490 0 1 {name=l369 lab=FOLDB}
-C {lab_pin.sym} 0 4550 0 1 {name=l370 lab=AVSS}
-C {capa.sym} 280 4520 0 0 {name=Cw13 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 280 4490 0 1 {name=l371 lab=GN}
-C {lab_pin.sym} 280 4550 0 1 {name=l372 lab=AVSS}
-C {capa.sym} 560 4520 0 0 {name=Cw14 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 560 4490 0 1 {name=l373 lab=GP}
-C {lab_pin.sym} 560 4550 0 1 {name=l374 lab=AVSS}
-C {capa.sym} 840 4520 0 0 {name=Cw15 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 840 4490 0 1 {name=l375 lab=IBA}
-C {lab_pin.sym} 840 4550 0 1 {name=l376 lab=AVSS}
-C {capa.sym} 1120 4520 0 0 {name=Cw16 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1120 4490 0 1 {name=l377 lab=IBB}
-C {lab_pin.sym} 1120 4550 0 1 {name=l378 lab=AVSS}
-C {capa.sym} 1400 4520 0 0 {name=Cw17 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1400 4490 0 1 {name=l379 lab=NAND_NEG_MID}
-C {lab_pin.sym} 1400 4550 0 1 {name=l380 lab=AVSS}
-C {capa.sym} 1680 4520 0 0 {name=Cw18 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1680 4490 0 1 {name=l381 lab=NAND_POS_MID}
-C {lab_pin.sym} 1680 4550 0 1 {name=l382 lab=AVSS}
-C {capa.sym} 1960 4520 0 0 {name=Cw19 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1960 4490 0 1 {name=l383 lab=NEG_REFN}
-C {lab_pin.sym} 1960 4550 0 1 {name=l384 lab=AVSS}
-C {capa.sym} 2240 4520 0 0 {name=Cw20 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2240 4490 0 1 {name=l385 lab=NEG_REFP_B}
-C {lab_pin.sym} 2240 4550 0 1 {name=l386 lab=AVSS}
-C {capa.sym} 2520 4520 0 0 {name=Cw21 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2520 4490 0 1 {name=l387 lab=NOR_NEG_MID}
-C {lab_pin.sym} 2520 4550 0 1 {name=l388 lab=AVSS}
-C {capa.sym} 2800 4520 0 0 {name=Cw22 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2800 4490 0 1 {name=l389 lab=NOR_POS_MID}
-C {lab_pin.sym} 2800 4550 0 1 {name=l390 lab=AVSS}
-C {capa.sym} 0 4740 0 0 {name=Cw23 value=20f m=1 lvs_ignore=open}
-C {lab_pin.sym} 0 4710 0 1 {name=l391 lab=OUTN}
-C {lab_pin.sym} 0 4770 0 1 {name=l392 lab=AVSS}
-C {capa.sym} 280 4740 0 0 {name=Cw24 value=20f m=1 lvs_ignore=open}
-C {lab_pin.sym} 280 4710 0 1 {name=l393 lab=OUTP}
-C {lab_pin.sym} 280 4770 0 1 {name=l394 lab=AVSS}
-C {capa.sym} 560 4740 0 0 {name=Cw25 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 560 4710 0 1 {name=l395 lab=POS_REFN}
-C {lab_pin.sym} 560 4770 0 1 {name=l396 lab=AVSS}
-C {capa.sym} 840 4740 0 0 {name=Cw26 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 840 4710 0 1 {name=l397 lab=POS_REFP_B}
-C {lab_pin.sym} 840 4770 0 1 {name=l398 lab=AVSS}
-C {capa.sym} 1120 4740 0 0 {name=Cw27 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1120 4710 0 1 {name=l399 lab=SRCA}
-C {lab_pin.sym} 1120 4770 0 1 {name=l400 lab=AVSS}
-C {capa.sym} 1400 4740 0 0 {name=Cw28 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1400 4710 0 1 {name=l401 lab=SRCB}
-C {lab_pin.sym} 1400 4770 0 1 {name=l402 lab=AVSS}
-C {capa.sym} 1680 4740 0 0 {name=Cw29 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1680 4710 0 1 {name=l403 lab=TAIL}
-C {lab_pin.sym} 1680 4770 0 1 {name=l404 lab=AVSS}
-C {capa.sym} 1960 4740 0 0 {name=Cw30 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1960 4710 0 1 {name=l405 lab=TOPN}
-C {lab_pin.sym} 1960 4770 0 1 {name=l406 lab=AVSS}
-C {capa.sym} 2240 4740 0 0 {name=Cw31 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2240 4710 0 1 {name=l407 lab=TOPP}
-C {lab_pin.sym} 2240 4770 0 1 {name=l408 lab=AVSS}
-C {capa.sym} 2520 4740 0 0 {name=Cw32 value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2520 4710 0 1 {name=l409 lab=VBNC}
-C {lab_pin.sym} 2520 4770 0 1 {name=l410 lab=AVSS}
-C {capa.sym} 2800 4740 0 0 {name=Cw33 value=20f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2800 4710 0 1 {name=l411 lab=VGN}
-C {lab_pin.sym} 2800 4770 0 1 {name=l412 lab=AVSS}
-C {capa.sym} 0 4960 0 0 {name=Cw34 value=20f m=1 lvs_ignore=open}
-C {lab_pin.sym} 0 4930 0 1 {name=l413 lab=VGP}
-C {lab_pin.sym} 0 4990 0 1 {name=l414 lab=AVSS}
