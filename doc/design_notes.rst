@@ -96,3 +96,153 @@ Common-mode shift from the CMFB switches
 
 Bias margin at ff
    The device that sets the CMFB reference had only 42 mV of saturation margin at ff in mode 1. Halving its width raised its Vgs and the margin to 63 mV.
+
+Integrator one layout
+---------------------
+
+Magic draws the layout in batch from ``layout/integrator1.tcl`` when you run ``make`` or ``make layout``, and writes ``build/layout/integrator1.gds``. Every device comes from the kit's generators: sg13_hv_nmos and sg13_hv_pmos, each in its own guard ring, and cap_cmim units of 12.9 x 12.9 um.
+
+The capacitor array takes the top of the cell. It holds Cs1 and Ci1 of both sides, 40 units in five rows of eight, inside a ring of 30 dummy units whose plates are joined and tied to AVSS, so that LVS drops them. The pattern is common-centroid by columns. Ci1 of each side fills an outer column and half of the next, and Cs1 of both sides shares the two middle columns, so a column holds at most three groups. Top plates run down each column on TopMetal2 and bottom plates on Metal4. Three transistor rows follow. The first holds the sampling, DAC and reset switches of both sides with the input chopper between them, NMOS on the left and PMOS on the right. The second holds the input pair in its own well (tied to TAIL) in the middle, with the PMOS sources, cascodes, bias, output chopper, CMFB switches and DAC gate logic on either side. The third holds the NMOS sinks and cascodes, the bias diodes and the NMOS halves of the chopper, CMFB switches and logic. Cc, Cr and the three decoupling units form the bottom row.
+
+The matched pairs are split into units in one row: M1/M2 as eight two-finger units in the order ABBAABBA, M3/M4 as four three-finger units ABBA, M7/M8 as single fingers ABBA, and M5/M6 and M9/M10 as single fingers ABABAB. The switches of each chopper sit in mirrored order on the two sides of the devices they serve, so both states see the same wiring. Every terminal leaves its device on a Metal2 stub to a Metal3 track of its net, in the channel above the row (drains, sources and guard rings) or below it (gates). A net with tracks in several channels has one vertical Metal4 trunk. In each channel the positive side's nets lie at one edge and the negative side's at the other. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names.
+
+The drawn configuration is ``signoff/integrator1.toml``. Its run of commit d87a14f (``signoff run signoff/integrator1.toml -j 2``) gave SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck with its maximal rule set
+     - no violation
+   * - LVS
+     - 128 devices and 27 ports match
+   * - int1_pm_dm, extracted, 3 corners, 2 modes, 3 temperatures, worse chopper state
+     - 88.9 to 100.8 degrees, worst at ss_cold in mode 1 at 85 C (limit 55)
+   * - fault unit_moved
+     - caught by LVS (Cs1 of the positive side 832.05 um2 of MIM against 665.64 um2)
+   * - fault output_chopper_swapped
+     - caught by int1_pm_dm (0 degrees at all 18 points)
+   * - area
+     - 45,651 um2 (162.6 x 280.8 um)
+
+Extraction against the schematic
+   The extracted netlist (``signoff extract``, same commit) has one device for each finger and the wiring as capacitors only:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Item
+        - Schematic
+        - Extracted
+      * - MOS devices
+        - 81
+        - 120 (54 NMOS, 66 PMOS)
+      * - cap_cmim units
+        - 47
+        - 77 (47 and the 30 shorted dummies)
+      * - wiring capacitors
+        - 34 estimates, 176 fF in all (now removed)
+        - 772, 1,766 fF in all
+      * - wiring on VGP, VGN
+        - 20 fF each
+        - 151.9 and 154.5 fF
+      * - wiring on OUTP, OUTN
+        - 20 fF each
+        - 170.6 and 208.9 fF
+
+   Of the wiring on VGP, 56.8 fF goes to AVSS, 29.9 fF to VGN and 24.2 fF to OUTP. OUTN carries 38 fF more than OUTP. Its largest extra couplings are to BOTN (13.4 fF, against 3.6 fF from OUTP to BOTP), AVDD and VBNC.
+
+Loop figures, extracted and schematic
+   The extracted figures come from the run above, the schematic's from ``signoff sim signoff/integrator1.toml int1_loop --schematic -j 2`` on the same sources (the schematic without wire loads). Each cell gives -40, 27 and 85 C. The two chopper states differ by at most 0.2 degrees.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, mode
+        - pm_dm extracted (deg)
+        - pm_dm schematic (deg)
+        - pm_cm extracted (deg)
+        - pm_cm schematic (deg)
+        - unity_dm extracted (MHz)
+        - unity_dm schematic (MHz)
+      * - tt, mode 0
+        - 95.5 / 96.9 / 97.8
+        - 102.0 / 104.3 / 105.6
+        - 97.4 / 99.6 / 100.9
+        - 103.8 / 107.5 / 109.9
+        - 23.8 / 21.0 / 18.9
+        - 34.2 / 31.1 / 28.5
+      * - tt, mode 1
+        - 97.8 / 98.0 / 97.5
+        - 104.1 / 102.4 / 100.1
+        - 102.3 / 105.0 / 106.6
+        - 112.5 / 117.5 / 120.5
+        - 43.1 / 40.5 / 38.0
+        - 70.3 / 70.6 / 68.2
+      * - ss_cold, mode 0
+        - 99.9 / 100.7 / 100.8
+        - 107.5 / 107.1 / 106.1
+        - 103.9 / 107.1 / 108.8
+        - 114.5 / 120.5 / 123.6
+        - 24.8 / 22.8 / 20.9
+        - 39.3 / 38.8 / 36.8
+      * - ss_cold, mode 1
+        - 95.4 / 91.3 / 88.9
+        - 94.1 / 87.9 / 84.7
+        - 110.5 / 112.6 / 112.9
+        - 126.0 / 123.5 / 118.9
+        - 50.6 / 48.2 / 44.6
+        - 91.1 / 86.9 / 80.2
+      * - ff_hot, mode 0
+        - 92.5 / 93.7 / 94.4
+        - 97.6 / 99.5 / 100.7
+        - 94.3 / 95.8 / 96.7
+        - 98.9 / 101.5 / 103.1
+        - 25.0 / 21.8 / 19.3
+        - 35.7 / 31.5 / 28.2
+      * - ff_hot, mode 1
+        - 95.0 / 96.0 / 96.5
+        - 101.6 / 102.8 / 103.0
+        - 97.9 / 99.7 / 100.9
+        - 105.2 / 108.6 / 110.8
+        - 42.9 / 38.9 / 35.7
+        - 65.6 / 62.1 / 58.8
+
+   The wiring lowers the differential unity-gain frequency to 55 to 70 % of the schematic's. Note that int1_pm_cm is judged only in the modulator's configuration, on the schematic.
+
+Settling with the drawn integrator one
+   The modulator's configuration still simulates integrator one's schematic. To see what the wiring does to the settling rows, int1_step was run (``signoff sim ... int1_step -j 2``) on a copy of commit d87a14f whose modulator configuration took integrator one from its layout. int1_settle_fast read 63.3 to 117.7 ns (limit 200 ns) and int1_settle_slow 108.5 to 173.0 ns (limit 400 ns), worst at ss_cold, 85 C in both modes, against 57.4 to 109.6 ns and 97.6 to 160.2 ns on the schematic with its wire loads (clean-clone CI run of commit fcb9f1c). At tt, mode 1, 27 C the same copy gave 82.8 ns from the layout and 74.8 ns from the schematic without wire loads.
+
+Run times
+   Measured one at a time on this machine, on the same sources: drawing 2.3 s, DRC 6 s (17 s inside the whole run, beside its simulations), LVS 1.7 s, ``signoff extract`` 1.7 s, and one int1_loop run (one corner point, both chopper states) 7.4 s. The whole ``signoff run`` took 3 minutes 34 s on 2 cores, 138 s of it for the two faults.
+
+Guard rings that overlapped
+   Adjacent devices first shared their guard rings by overlapping them. Where the two rings differed in height, their contact rows did not line up, and the kit's deck found 16 Cnt.b violations in a three-device trial cell. The rings now keep 0.4 um apart.
+
+Vias from the kit's procedures
+   Under ``units microns`` the kit's via procedures read the box size as 0.001 um and drew nothing, so stubs were left open. The script paints each via and its metal itself, with the same end caps.
+
+A layout script that fails quietly
+   Magic exits with status 0 when its script stops on an error. The Makefile therefore deletes the GDS before the run and fails when none is written.
+
+A gate on the wrong net
+   The first LVS run found one DAC logic NMOS with its gate on D where the schematic has DB. The device table was corrected.
+
+Two groups on one strap
+   When the array pattern changed, Cs1 of both sides came to share columns, and both had been given the same strap position, which shorted TOPP to TOPN (57 nets in the schematic, 55 in the layout). Strap positions are now chosen for each column from the groups it holds, and the script stops if a column holds more than three.
+
+First floorplan
+   One row for each device type and a dedicated row for the input pair gave 56,291 um2. Putting the NMOS and PMOS switches in one row and the input pair between the other PMOS devices gave 45,651 um2.
+
+Coupling between the two sides
+   The first extraction, with a checkerboard array and tracks in name order, put 75 fF between VGP and VGN and 61 fF between OUTP and OUTN, and 207 fF and 233 fF of wiring on VGP and OUTP. The unity-gain frequency at tt, mode 0, 27 C fell to 17.9 MHz, against 33.8 MHz for the same netlist with its wiring removed (loop bench as it now stands). The cause was TopMetal2 straps that crossed the top plates of the other side, and tracks of the two sides next to each other. The column-wise pattern and the track order brought the couplings to 29.9 and 23.1 fF and the unity-gain frequency to 21.0 MHz.
+
+Loop bench on an asymmetric netlist
+   Once the array was column-wise, the loop bench read the differential loop of the extracted netlist in chopper state B as positive feedback at 1 kHz (381 at -177 degrees, against 306 at -4 degrees in state A), so its margin was 0, although both states agreed above 100 kHz. The differential probe had used the voltage and current of the positive side alone, which holds only for a symmetric circuit. With all wiring removed but the 50 fF from VGP to AVSS, the sign flipped as well. The bench now takes the half difference of both sides' voltages and currents, and on the netlist signed off above both states read 5,540 at -17.5 degrees at 1 kHz (tt, mode 0, 27 C).
+
+Operating point with KLU
+   In a trial of the loop bench on the extracted netlist with the folding nodes' wiring removed, KLU gave an operating point 452 mV off VCM, where Sparse gave 1.3 mV. The loop bench now sets ``.options sparse`` in its decks.
+
+Both chopper states
+   The loop bench held the chopper in state A only, although the row names the worse state. It now runs a cell that has an input chopper in both states and reports the worse, with each state's figures beside it.

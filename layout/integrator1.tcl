@@ -1,10 +1,6 @@
 # Integrator one layout
 
-# Rows are drawn from the kit's generators below the capacitor array. Every
-# terminal leaves its device on a Metal2 stub (Metal4 from the capacitors) to a
-# Metal3 track of its net in the channel beside the row, and a net that has
-# tracks in several channels joins them on one vertical Metal4 trunk.
-
+# Keep the generated cell names the same from run to run
 random seed 1
 set cell integrator1
 set output build/layout/integrator1.gds
@@ -43,8 +39,10 @@ set singles {
     {VBNC AVSS} {CMREF AVSS} {AVDD IBB}
 }
 
-# Transistor rows, top first: each device as type, w per finger, l, fingers,
-# drain gate source [body]; a gap keeps N and P devices or two wells apart
+# Transistor rows, top first: the switches of both sides, the PMOS amplifier
+# row with the input pair in its own well, the NMOS amplifier row. Each device
+# is type, w per finger, l, fingers, drain gate source [body], sized as in the
+# schematic; a gap keeps N and P devices or two wells apart.
 set rows {
     {
         {n 0.8 0.45 1 {TOPP P1 VCM}} {n 0.8 0.45 1 {TOPP P2 VGP}} {n 3 0.45 1 {BOTP P1D INP}}
@@ -132,13 +130,17 @@ proc place {cellname name x y} {
     identify $name
 }
 
-# Half the width of a device up to the outer edge of its guard ring
+# Half the width of a device up to the outer edge of its guard ring. The
+# generator puts contacts l + 0.38 um apart and its ring 0.36 to 0.66 um
+# beyond the outer ones.
 proc half_width {l fingers} {
     expr {$fingers / 2.0 * ($l + 0.38) + 0.66}
 }
 
 # Draw one MOS device centred at x y: drains and sources leave upward,
-# the gate downward from its lower contact bar, the body from the ring corner
+# the gate downward from its lower contact bar, the body from the ring corner.
+# Via coverage -50 keeps the source and drain vias in the upper half of each
+# finger, which leaves Metal2 room for the gate via below.
 proc device {name type w l fingers x y nets above below} {
     lassign $nets drain gate source body
     if {$body eq ""} {
@@ -272,7 +274,8 @@ lappend stubs [list AVSS -11.0 $corner_y]
 
 # Run each group's top plates on TopMetal2 and its bottom plates on Metal4,
 # column by column, down to stubs below the array; a column has room for
-# three straps of each kind
+# three straps of each kind. The stacks below the array keep their TopMetal1
+# 1.64 um from the dummy row's.
 set stack_y [expr {$corner_y - 9.2}]
 set slots {1 {0.0} 2 {-4.2 4.2} 3 {-4.2 0.0 4.2}}
 for {set column 1} {$column < $last_column} {incr column} {
@@ -309,11 +312,15 @@ for {set column 1} {$column < $last_column} {incr column} {
     }
 }
 
-# Lay out the rows below the array, channel by channel
+# Lay out the rows below the array, channel by channel. Every terminal leaves
+# its device on a Metal2 stub (Metal4 from the capacitors) to a Metal3 track of
+# its net in the channel beside the row: drains, sources and rings above the
+# row, gates below it.
+puts "placed [llength $stubs] capacitor stubs of the array"
 set middle [expr {($columns - 1) * $unit_pitch / 2.0}]
 set channel 1
 set top [expr {$stack_y - 5.0}]
-set channel_count($channel,above) 9
+set channel_count($channel,above) [llength [lsort -unique [lmap stub $stubs {lindex $stub 0}]]]
 foreach stub $stubs {
     lassign $stub net x y
     pin $net $channel,above metal4 $x $y
@@ -342,7 +349,9 @@ foreach devices $rows {
     set top [expr {$centre - $half}]
 }
 
-# Single capacitors below the last channel, stubs upward
+# Single capacitors below the last channel, stubs upward; a top plate's stack
+# reaches 11.2 um above the unit's centre
+puts "placed $index transistor units in [llength $rows] rows"
 set singles_width [expr {[llength $singles] * $unit_pitch}]
 set height [expr {($channel_count($channel,above) + 2 * [llength $singles]) * $track_pitch + 2 * $channel_margin}]
 set channel_top($channel) $top
@@ -395,8 +404,8 @@ foreach group [array names members] {
     }
 }
 
-# Choose a free Metal4 column for the trunk of each net that has several
-# tracks, near the middle of its pins
+# Join the tracks of a net in several channels on one vertical Metal4 trunk,
+# at a free place near the middle of its pins
 set stubs_x {}
 foreach pin $pins {
     if {[lindex $pin 2] eq "metal4"} {
@@ -469,7 +478,8 @@ foreach net [lsort [array names tracks]] {
 }
 
 select top cell
-puts "integrator1 [box values]"
+lassign [box values] left bottom right top
 file mkdir [file dirname $output]
 gds write $output
+puts [format "wrote %s, %.1f x %.1f um, %d nets" $output [expr {$right - $left}] [expr {$top - $bottom}] [array size tracks]]
 quit -noprompt

@@ -13,9 +13,13 @@ alphachop is hard IP for a pressure-sensor chip in IHP SG13G2: a fully different
 
 The OTA of integrator one is chopped at its inputs and at its core outputs, so its offset and flicker noise move to fs/2, where the loop and the decimator remove them. The sinc3 decimator and the real-number model are not built yet (see the open items below).
 
+Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 162.6 x 280.8 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
+
+![Integrator one layout](doc/integrator1_layout.png)
+
 ## Results
 
-All figures below come from the schematic (the netlists that `make` writes from `xschem/`, with estimated wire loads). They were made in the run named in the last column, a whole `make check` on a clean clone (80 minutes on 8 cores), which later CI runs supersede: the table that `signoff run` leaves in `build/signoff/modulator/spec/table.md` holds the figures of the current sources.
+All figures below but the last row come from the schematic (the netlists that `make` writes from `xschem/`, with estimated wire loads). They were made in the run named in the last column, a whole `make check` on a clean clone (80 minutes on 8 cores), which later CI runs supersede: the table that `signoff run` leaves in `build/signoff/modulator/spec/table.md` holds the figures of the current sources. Since integrator one is drawn, its schematic carries no wire loads, and the modulator's configuration still simulates that schematic.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -29,6 +33,7 @@ All figures below come from the schematic (the netlists that `make` writes from 
 | int1_offset (6 samples a corner and mode) | +/-250 uV | -10.9 to +46.0 uV at tt, -7.2 to +31.7 uV at ss_cold, -25.7 to +64.5 uV at ff_hot, over the 34 of 36 runs that ended; two ss_cold runs stopped in the supply ramp, so the row stays open | clean-clone CI run of commit fcb9f1c |
 | startup | 16 cycles | 4 or 5 cycles in eight of twelve runs; 40 cycles (the whole window) at ff_hot in mode 0 at 85 C and in mode 1 at -40 C, where integrator one's output common mode sits 20.5 and 21.1 mV above VCM against the bench's 20 mV; two runs stopped in the supply ramp; the row stays open | clean-clone CI run of commit fcb9f1c |
 | largest abs(Vgs), abs(Vds) | none (printed) | 3.83 V (startup bench) and 3.96 V (int1_step bench), both at ff_hot, 3.6 V | clean-clone CI run of commit fcb9f1c |
+| int1_pm_dm, extracted (signoff/integrator1.toml) | 55 degrees | 88.9 degrees at the worst point, ss_cold mode 1 at 85 C, in the worse chopper state; DRC clean, LVS matched (met) | `signoff run signoff/integrator1.toml -j 2` on commit d87a14f |
 
 The model, agreement, dynamic-range and decimator rows are not built yet. The stretch rows (offset within 50 uV, peak SNDR of 86 dB) gate nothing: the offset samples above reach 64.5 uV at ff_hot, and the model does not exist yet.
 
@@ -50,13 +55,14 @@ Hold RST high for at least 8 clock cycles after power-up. The phase generator sy
 
 ## Use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Tcl and GNU make, and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Then:
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice, Tcl and GNU make, and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Then:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic in `xschem/` into `build/netlist/` (simulation netlists with their wire loads) and writes the stress probes of each bench |
+| `make` | netlists every schematic in `xschem/` into `build/netlist/` (simulation netlists, with wire loads where the cell is not drawn), draws integrator one into `build/layout/integrator1.gds` and writes the stress probes of each bench |
+| `make layout` | draws integrator one alone |
 | `make sim` | runs the modulator bench at the typical corner in both modes and prints its figures |
-| `make check` | runs `signoff run signoff/modulator.toml`, prints `signoff/pending` and runs the project's own tests; this is the command that CI runs |
+| `make check` | runs `signoff run signoff/modulator.toml` and `signoff run signoff/integrator1.toml`, prints `signoff/pending` and runs the project's own tests; this is the command that CI runs |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, which is the state of this first cut.
 
@@ -66,8 +72,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 |---|---|
 | `xschem/` | the five leaf cells: integrator1, integrator2, comparator, bias, phase_generator |
 | `netlist/` | the hand-written top netlist `modulator` |
+| `layout/` | the Magic script that draws integrator one |
 | `benches/` | ngspice decks, the loop-gain bench, and the Tcl measurements that turn waveforms into figures |
-| `scripts/` | the generator of each bench's stress probes (largest abs(Vgs) and abs(Vds) of every MOS device) |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `doc/` | the design review and the design notes |
+| `scripts/` | the generator of each bench's stress probes (largest abs(Vgs) and abs(Vds) of every MOS device), and the script that renders the layout picture (`$PYTHON_EXE scripts/render_layout.py`, after `make layout`) |
+| `signoff/` | the sign-off configurations (the modulator, and integrator one as drawn), the copies of the locked limits, and the open items |
+| `tests/` | tests of the measurement code and of the loop bench's probe finder, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design notes and the layout picture |
