@@ -106,7 +106,7 @@ The capacitor array takes the top of the cell. It holds Cs1 and Ci1 of both side
 
 The matched pairs are split into units in one row: M1/M2 as eight two-finger units in the order ABBAABBA, M3/M4 as four three-finger units ABBA, M7/M8 as single fingers ABBA, and M5/M6 and M9/M10 as single fingers ABABAB. The switches of each chopper sit in mirrored order on the two sides of the devices they serve, so both states see the same wiring. Every terminal leaves its device on a Metal2 stub to a Metal3 track of its net, in the channel above the row (drains, sources and guard rings) or below it (gates). A net with tracks in several channels has one vertical Metal4 trunk. In each channel the positive side's nets lie at one edge and the negative side's at the other. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names.
 
-The drawn configuration is ``signoff/integrator1.toml``. Its run of commit d87a14f (``signoff run signoff/integrator1.toml -j 2``) gave SIGNOFF PASS:
+The drawn configuration is ``signoff/integrator1.toml``. Its run of commit d87a14f (``signoff run signoff/integrator1.toml -j 2``) gave SIGNOFF PASS, and the same run on a clean clone of commit 2529a0e gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +123,8 @@ The drawn configuration is ``signoff/integrator1.toml``. Its run of commit d87a1
      - caught by LVS (Cs1 of the positive side 832.05 um2 of MIM against 665.64 um2)
    * - fault output_chopper_swapped
      - caught by int1_pm_dm (0 degrees at all 18 points)
+   * - wiring, extracted
+     - 1,766 fF
    * - area
      - 45,651 um2 (162.6 x 280.8 um)
 
@@ -215,7 +217,10 @@ Settling with the drawn integrator one
    The modulator's configuration still simulates integrator one's schematic. To see what the wiring does to the settling rows, int1_step was run (``signoff sim ... int1_step -j 2``) on a copy of commit d87a14f whose modulator configuration took integrator one from its layout. int1_settle_fast read 63.3 to 117.7 ns (limit 200 ns) and int1_settle_slow 108.5 to 173.0 ns (limit 400 ns), worst at ss_cold, 85 C in both modes, against 57.4 to 109.6 ns and 97.6 to 160.2 ns on the schematic with its wire loads (clean-clone CI run of commit fcb9f1c). At tt, mode 1, 27 C the same copy gave 82.8 ns from the layout and 74.8 ns from the schematic without wire loads.
 
 Run times
-   Measured one at a time on this machine, on the same sources: drawing 2.3 s, DRC 6 s (17 s inside the whole run, beside its simulations), LVS 1.7 s, ``signoff extract`` 1.7 s, and one int1_loop run (one corner point, both chopper states) 7.4 s. The whole ``signoff run`` took 3 minutes 34 s on 2 cores, 138 s of it for the two faults.
+   Measured one at a time on this machine, on the same sources: drawing 2.3 s, DRC 6 s (17 s inside the whole run, beside its simulations), LVS 1.7 s, ``signoff extract`` 1.7 s, and one int1_loop run (one corner point, both chopper states) 7.4 s. The whole ``signoff run`` took 3 minutes 34 s on 2 cores, 138 s of it for the two faults, and 4 minutes 8 s on the clean clone.
+
+Output chopper fault in the modulator's configuration
+   The patch now swaps the output chopper in the layout script too. In the modulator's configuration it still fails int1_settle_fast, with 233.9 to 239.5 ns at all nine points (``signoff run signoff/modulator.toml --only faults -j 2`` on the working tree after commit d87a14f, whose later changes touch only comments, messages and documents). That run was stopped before its clean baseline, which reruns the whole specification, so the check itself was not completed there.
 
 Guard rings that overlapped
    Adjacent devices first shared their guard rings by overlapping them. Where the two rings differed in height, their contact rows did not line up, and the kit's deck found 16 Cnt.b violations in a three-device trial cell. The rings now keep 0.4 um apart.
