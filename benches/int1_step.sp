@@ -26,10 +26,11 @@ rcm cm_s vcm 100
 
 * +FS with D low for the first integration phase after reset (chopper state A, v1 up by 0.5 V),
 * then -FS sampled in the next p1 with D high for the second (state B, v1 down by 0.5 V).
+* The input moves early in that p1, never in an integration phase, where its wiring would couple into the virtual grounds.
 * Reset ends at the start of p2 on the falling clock edge after RST falls, so the first phase starts 4.5 periods after the clock.
-vinp inp_s 0 pwl(0 0 {ramp} 2.0 {first+0.2*per} 2.0 {first+0.2*per+10n} 1.0)
+vinp inp_s 0 pwl(0 0 {ramp} 2.0 {first+0.65*per} 2.0 {first+0.65*per+10n} 1.0)
 rinp inp_s inp 2.5k
-vinn inn_s 0 pwl(0 0 {ramp} 1.0 {first+0.2*per} 1.0 {first+0.2*per+10n} 2.0)
+vinn inn_s 0 pwl(0 0 {ramp} 1.0 {first+0.65*per} 1.0 {first+0.65*per+10n} 2.0)
 rinn inn_s inn 2.5k
 vd d_s 0 pwl(0 0 {first+0.75*per} 0 {first+0.75*per+2n} {vdd})
 rd d_s d 200
