@@ -52,7 +52,7 @@ vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0)
 rrst rst_s rst 200
 
 xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
-xdut avdd 0 vddl inp inn p1 p1b p2 p2b d db dout dclk comparator
+xdut avdd 0 vddl inp inn p1 p1b p2 p2b rsts d db dout dclk comparator
 
 * phase and decision lines' wire
 cwp1 p1 0 50f

@@ -92,6 +92,11 @@ Stalls at the default tolerance
 
    The same batch with gear at reltol 1e-4 and the KLU solver ran all 18 runs to their end, and every bench now runs so, the offset bench included, which no longer sets its own tolerance. That does not cure the corners: in the clean-clone CI runs of commits fcb9f1c and 9331ed6 the same five runs stopped, each in its supply ramp at -40 C: the modulator at ss_cold in mode 1 (0.46 us), offset samples 4 (mode 0) and 2 (mode 1) at ss_cold (0.45 us), and the start-up bench at ss_cold in mode 1 (3.34 us) and at ff_hot in mode 0 (2.39 us). Rerun alone from the CI decks, the modulator and start-up cases stopped at the same time points, and the offset case did not stop within 100 s of wall time, so it was not reproduced. The rows that those runs leave unmeasured stay open (see signoff/pending). On the start-up deck cut at 3.2 us KLU gave the same waveforms as Sparse (v1p within 0.8 mV during the latch's decision and within 25 uV at the end) in about 60 % of the time.
 
+Stalls in the supply ramp
+   With the new phase generator the start-up bench still stopped with "timestep too small" at ss_cold in mode 0 and at ff_hot in mode 1, both at -40 C, 3.38 us and 2.48 us into the 10 us ramp (``signoff sim`` of the start-up bench at ss_cold and ff_hot on commit 9a0c83b). In both decks, cut just before the stop, the fastest nodes were D and DB and the DAC logic that they drive: the comparator's NOR latch was resolving from a balanced state while the supply passed 0.9 to 1.0 V, with the device currents far into weak inversion. Nothing held that latch during power-up, because the StrongARM stage is reset by P1 and the clock starts only after the ramp. The same stop came at exactly the same time point with gmin, itl4 100, cshunt 1e-15 and chgtol 1e-14, and moved or vanished with cshunt 1e-16, rshunt 1e12, abstol 1e-11 or vntol 1e-7, so those settings only perturb the step sequence around the event. A run at tt with chgtol 1e-13 and cshunt 1e-16 stopped at 16.84 us, during reset with the clock running, where the comparator's first decisions flipped D and the DAC gates.
+
+   The comparator's output latch is now a pair of three-input NOR gates, and RST (the synchronised RSTS) holds D low and DB high. D is then defined while the supply ramps and all through reset, the latch never has to resolve from a balanced state, and the DAC switches do not move during reset. DB carries the same two devices tied off, so both outputs keep equal loads. With that change the three stopped decks (ss_cold mode 0 and ff_hot mode 1 at -40 C with the default options, tt mode 0 at -40 C with chgtol and cshunt) ran to their ends. An NMOS from D to ground gated by RSTS, tried first as a diagnostic, gave the same result.
+
 Maximum step of the offset bench
    The transient step of 10 ns is also the largest internal step. Over the first 20 us of the offset bench (tt, mode 0, sample 1, gear, reltol 1e-4, KLU) a 5 ns step moved v1 by at most 33 uV against 10 ns, about 1 uV referred to the input, while 25 ns and 50 ns moved it by 6.4 mV. The benches keep 10 ns.
 

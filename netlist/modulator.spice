@@ -9,7 +9,7 @@ xphase AVDD AVSS CLK RST CHOP p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb 
 * loop
 xint1 AVDD AVSS VCM INP INN VREFP VREFN ib1a ib1b p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb d db v1p v1n integrator1
 xint2 AVDD AVSS VCM v1p v1n VREFP VREFN ib2a ib2b p1 p1b p1d p1db p2 p2b p2d p2db rsts rstsb d db v2p v2n integrator2
-xcomp AVDD AVSS VDDL v2p v2n p1 p1b p2 p2b d db DOUT DCLK comparator
+xcomp AVDD AVSS VDDL v2p v2n p1 p1b p2 p2b rsts d db DOUT DCLK comparator
 
 * estimated wire on phase and decision lines
 cwp1 p1 AVSS 50f

@@ -14,6 +14,7 @@ C {ipin.sym} -600 -450 0 0 {name=p6 lab=P1}
 C {ipin.sym} -600 -420 0 0 {name=p7 lab=P1B}
 C {ipin.sym} -600 -390 0 0 {name=p8 lab=P2}
 C {ipin.sym} -600 -360 0 0 {name=p9 lab=P2B}
+C {ipin.sym} -600 -345 0 0 {name=p14 lab=RST}
 C {opin.sym} -600 -330 0 0 {name=p10 lab=D}
 C {opin.sym} -600 -300 0 0 {name=p11 lab=DB}
 C {opin.sym} -600 -270 0 0 {name=p12 lab=DOUT}
@@ -110,7 +111,7 @@ C {lab_pin.sym} 1420 -370 0 1 {name=l63 lab=PULLD}
 C {lab_pin.sym} 1420 -400 0 1 {name=l64 lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -240 0 0 {name=M17 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -240 0 0 {name=l65 lab=SETN}
-C {lab_pin.sym} 1420 -270 0 1 {name=l66 lab=PULLD}
+C {lab_pin.sym} 1420 -270 0 1 {name=l66 lab=PULLR}
 C {lab_pin.sym} 1420 -210 0 1 {name=l67 lab=D}
 C {lab_pin.sym} 1420 -240 0 1 {name=l68 lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -80 0 0 {name=M18 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -130,7 +131,7 @@ C {lab_pin.sym} 1920 -370 0 1 {name=l79 lab=PULLDB}
 C {lab_pin.sym} 1920 -400 0 1 {name=l80 lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -240 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -240 0 0 {name=l81 lab=SETP}
-C {lab_pin.sym} 1920 -270 0 1 {name=l82 lab=PULLDB}
+C {lab_pin.sym} 1920 -270 0 1 {name=l82 lab=PULLRB}
 C {lab_pin.sym} 1920 -210 0 1 {name=l83 lab=DB}
 C {lab_pin.sym} 1920 -240 0 1 {name=l84 lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -80 0 0 {name=M22 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -201,3 +202,34 @@ C {lab_pin.sym} 700 430 0 1 {name=l124 lab=AVSS}
 C {capa.sym} 800 400 0 0 {name=Cw9 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 800 370 0 1 {name=l125 lab=PULLDB}
 C {lab_pin.sym} 800 430 0 1 {name=l126 lab=AVSS}
+T {Reset: RST holds D low and DB high, so D is set while the supply ramps and during reset,
+and the output latch never resolves from a balanced state. DB carries the same devices, tied off, to keep both outputs equally loaded.} 1340 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 320 0 0 {name=M28 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 320 0 0 {name=l127 lab=RST}
+C {lab_pin.sym} 1420 290 0 1 {name=l128 lab=PULLD}
+C {lab_pin.sym} 1420 350 0 1 {name=l129 lab=PULLR}
+C {lab_pin.sym} 1420 320 0 1 {name=l130 lab=AVDD}
+T {series with M16, M17: on in operation} 1340 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 320 0 0 {name=M29 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 320 0 0 {name=l131 lab=RST}
+C {lab_pin.sym} 1620 290 0 1 {name=l132 lab=D}
+C {lab_pin.sym} 1620 350 0 1 {name=l133 lab=AVSS}
+C {lab_pin.sym} 1620 320 0 1 {name=l134 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 320 0 0 {name=M30 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 320 0 0 {name=l135 lab=AVSS}
+C {lab_pin.sym} 1920 290 0 1 {name=l136 lab=PULLDB}
+C {lab_pin.sym} 1920 350 0 1 {name=l137 lab=PULLRB}
+C {lab_pin.sym} 1920 320 0 1 {name=l138 lab=AVDD}
+T {always on, matches M28} 1840 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 320 0 0 {name=M31 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 320 0 0 {name=l139 lab=AVSS}
+C {lab_pin.sym} 2120 290 0 1 {name=l140 lab=DB}
+C {lab_pin.sym} 2120 350 0 1 {name=l141 lab=AVSS}
+C {lab_pin.sym} 2120 320 0 1 {name=l142 lab=AVSS}
+T {always off, matches M29} 2040 380 0 0 0.2 0.2 {}
+C {capa.sym} 900 400 0 0 {name=Cw10 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 900 370 0 1 {name=l143 lab=PULLR}
+C {lab_pin.sym} 900 430 0 1 {name=l144 lab=AVSS}
+C {capa.sym} 1000 400 0 0 {name=Cw11 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1000 370 0 1 {name=l145 lab=PULLRB}
+C {lab_pin.sym} 1000 430 0 1 {name=l146 lab=AVSS}
