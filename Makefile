@@ -42,12 +42,14 @@ build/stress/%.ctl: benches/%.sp netlist/modulator.spice $(NETLISTS) scripts/str
 sim: all
 	signoff sim $(CONFIG) modulator --corner tt
 
+# Run every configuration and the tests even when one fails, and fail at the end if any did
 check: all
-	signoff run $(CONFIG)
-	signoff run signoff/integrator1.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
-	$(MAKE) test
+	@status=0; \
+	$(MAKE) test || status=1; \
+	signoff run signoff/integrator1.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 test:
 	tclsh tests/all.tcl
