@@ -19,11 +19,11 @@ C {opin.sym} -600 -330 0 0 {name=p10 lab=D}
 C {opin.sym} -600 -300 0 0 {name=p11 lab=DB}
 C {opin.sym} -600 -270 0 0 {name=p12 lab=DOUT}
 C {opin.sym} -600 -240 0 0 {name=p13 lab=DCLK}
-T {P1B is not used because the latch runs from P1 alone.} -640 -190 0 0 0.2 0.2 {}
+T {P1 is not used: the latch runs from CK, the NOR of P1B and RST.} -640 -190 0 0 0.2 0.2 {}
 T {StrongARM latch} -60 -620 0 0 0.3 0.3 {}
 T {All four internal nodes are reset to AVDD while P1 is low to avoid hysteresis.} -60 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M7 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=P1}
+C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=CK}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=AVDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=OUTN}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=AVDD}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 420 -430 0 1 {name=l10 lab=AVDD}
 C {lab_pin.sym} 420 -370 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M8 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -400 0 0 {name=l13 lab=P1}
+C {lab_pin.sym} 580 -400 0 0 {name=l13 lab=CK}
 C {lab_pin.sym} 620 -430 0 1 {name=l14 lab=AVDD}
 C {lab_pin.sym} 620 -370 0 1 {name=l15 lab=OUTP}
 C {lab_pin.sym} 620 -400 0 1 {name=l16 lab=AVDD}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 420 -250 0 1 {name=l22 lab=OUTP}
 C {lab_pin.sym} 420 -190 0 1 {name=l23 lab=DRN}
 C {lab_pin.sym} 420 -220 0 1 {name=l24 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -100 0 0 {name=l25 lab=P1}
+C {lab_pin.sym} -20 -100 0 0 {name=l25 lab=CK}
 C {lab_pin.sym} 20 -130 0 1 {name=l26 lab=AVDD}
 C {lab_pin.sym} 20 -70 0 1 {name=l27 lab=DRP}
 C {lab_pin.sym} 20 -100 0 1 {name=l28 lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -100 0 0 {name=l29 lab=P1}
+C {lab_pin.sym} 580 -100 0 0 {name=l29 lab=CK}
 C {lab_pin.sym} 620 -130 0 1 {name=l30 lab=AVDD}
 C {lab_pin.sym} 620 -70 0 1 {name=l31 lab=DRN}
 C {lab_pin.sym} 620 -100 0 1 {name=l32 lab=AVDD}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 420 -50 0 1 {name=l38 lab=DRN}
 C {lab_pin.sym} 420 10 0 1 {name=l39 lab=TAIL}
 C {lab_pin.sym} 420 -20 0 1 {name=l40 lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 140 0 0 {name=M11 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 140 0 0 {name=l41 lab=P1}
+C {lab_pin.sym} 280 140 0 0 {name=l41 lab=CK}
 C {lab_pin.sym} 320 110 0 1 {name=l42 lab=TAIL}
 C {lab_pin.sym} 320 170 0 1 {name=l43 lab=AVSS}
 C {lab_pin.sym} 320 140 0 1 {name=l44 lab=AVSS}
@@ -233,3 +233,32 @@ C {lab_pin.sym} 900 430 0 1 {name=l144 lab=AVSS}
 C {capa.sym} 1000 400 0 0 {name=Cw11 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1000 370 0 1 {name=l145 lab=PULLRB}
 C {lab_pin.sym} 1000 430 0 1 {name=l146 lab=AVSS}
+T {Latch clock: CK is P1 while RST is low. In reset the latch stays precharged,
+so it never has to decide between integrator two's shorted outputs.} -60 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 680 0 0 {name=M32 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 680 0 0 {name=l147 lab=RST}
+C {lab_pin.sym} 20 650 0 1 {name=l148 lab=AVDD}
+C {lab_pin.sym} 20 710 0 1 {name=l149 lab=CK_STACK}
+C {lab_pin.sym} 20 680 0 1 {name=l150 lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 680 0 0 {name=M33 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 680 0 0 {name=l151 lab=P1B}
+C {lab_pin.sym} 220 650 0 1 {name=l152 lab=CK_STACK}
+C {lab_pin.sym} 220 710 0 1 {name=l153 lab=CK}
+C {lab_pin.sym} 220 680 0 1 {name=l154 lab=AVDD}
+T {series PMOS 3u: CK rises in about 1 ns into the tail and reset gates} -60 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 680 0 0 {name=M34 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 680 0 0 {name=l155 lab=P1B}
+C {lab_pin.sym} 420 650 0 1 {name=l156 lab=CK}
+C {lab_pin.sym} 420 710 0 1 {name=l157 lab=AVSS}
+C {lab_pin.sym} 420 680 0 1 {name=l158 lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 680 0 0 {name=M35 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 680 0 0 {name=l159 lab=RST}
+C {lab_pin.sym} 620 650 0 1 {name=l160 lab=CK}
+C {lab_pin.sym} 620 710 0 1 {name=l161 lab=AVSS}
+C {lab_pin.sym} 620 680 0 1 {name=l162 lab=AVSS}
+C {capa.sym} 1100 400 0 0 {name=Cw12 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1100 370 0 1 {name=l163 lab=CK}
+C {lab_pin.sym} 1100 430 0 1 {name=l164 lab=AVSS}
+C {capa.sym} 1200 400 0 0 {name=Cw13 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1200 370 0 1 {name=l165 lab=CK_STACK}
+C {lab_pin.sym} 1200 430 0 1 {name=l166 lab=AVSS}
