@@ -98,7 +98,7 @@ Stalls in the supply ramp
    The comparator's output latch is now a pair of three-input NOR gates, and RST (the synchronised RSTS) holds D low and DB high. D is then defined while the supply ramps and all through reset, the latch never has to resolve from a balanced state, and the DAC switches do not move during reset. DB carries the same two devices tied off, so both outputs keep equal loads. With that change the three stopped decks (ss_cold mode 0 and ff_hot mode 1 at -40 C with the default options, tt mode 0 at -40 C with chgtol and cshunt) ran to their ends. An NMOS from D to ground gated by RSTS, tried first as a diagnostic, gave the same result.
 
 Comparator deciding on a shorted input during reset
-   With chgtol 1e-13, a short batch of 42 runs (the start-up bench at the three corners, both modes and both temperatures, and the first 40 cycles of the modulator and offset benches, ``signoff sim`` of a copy of commit 6d2f4c0 with shortened decks) stopped twice, both in the start-up bench with reset held and the clock running (tt, mode 1, 85 C at 11.48 us and ss_cold, mode 0, -40 C at 20.75 us). At the stop both outputs of the StrongARM stage were falling at the same rate: integrator two's outputs are shorted in reset, so the latch was resolving a zero input, a metastable decision, every cycle of reset. The latch now runs from CK, the NOR of P1B and RST, so it stays precharged while reset is asserted, and D is held low by RST as above. The stopped deck then ran to its end. The same batch with the default chgtol ran all 42 runs to their ends, before this change as after.
+   With chgtol 1e-13, a short batch of 42 runs (the start-up bench at the three corners, both modes and both temperatures, and the first 40 cycles of the modulator and offset benches, ``signoff sim`` of a copy of commit 3fdd459 with shortened decks) stopped twice, both in the start-up bench with reset held and the clock running (tt, mode 1, 85 C at 11.48 us and ss_cold, mode 0, -40 C at 20.75 us). At the stop both outputs of the StrongARM stage were falling at the same rate: integrator two's outputs are shorted in reset, so the latch was resolving a zero input, a metastable decision, every cycle of reset. The latch now runs from CK, the NOR of P1B and RST, so it stays precharged while reset is asserted, and D is held low by RST as above. The stopped deck then ran to its end. The same batch with the default chgtol ran all 42 runs to their ends, before this change as after.
 
 Maximum step of the offset bench
    The transient step of 10 ns is also the largest internal step. Over the first 20 us of the offset bench (tt, mode 0, sample 1, gear, reltol 1e-4, KLU) a 5 ns step moved v1 by at most 33 uV against 10 ns, about 1 uV referred to the input, while 25 ns and 50 ns moved it by 6.4 mV. The benches keep 10 ns.
