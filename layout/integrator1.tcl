@@ -11,11 +11,14 @@ set track_pitch 0.7
 set channel_margin 1.0
 set ring_gap 0.4
 set well_gap 3.0
-set unit_pitch 16.0
+set unit_pitch 17.5
+
+# Nets that see no other net but AVSS in the channels: shield tracks flank
+# each of their tracks and shield lines each trunk
+set sensitive {VGP VGN GP GN TOPP TOPN COREA COREB}
 
 # Capacitor array, top row first: A is Ci1 and S is Cs1 of the positive side,
 # B and T the same of the negative side, X a dummy with both plates on AVSS.
-# Each column holds few groups, so few TopMetal2 straps cross plates of the other side.
 # The groups are listed with their top and bottom plates.
 set array {
     {X X X X X X X X X X}
@@ -31,6 +34,36 @@ set groups {
     S {TOPP BOTP}
     T {TOPN BOTN}
     B {VGN OUTN}
+}
+
+# Top plates on TopMetal2, as paths through array places {row column} that
+# pass only over units of their own group and dummies; "down" goes on to a
+# stub below the array. A TopMetal1 grid on AVSS fills every gap between units.
+# A path is shifted off the unit centres (x y, in um) where it would come
+# within 8 um of another net's island, which couples through the sidewalls,
+# or to keep its stub away from the other side's bottom plates.
+set paths {
+    A {0 0} {{0 1} {6 1} down} A {0 0} {{1 3} {0 3} {0 1}} A {-2.0 0} {{5 3} {6 3} down}
+    A {0 0} {{0 8} {6 8} down} A {1.5 0} {{1 6} {0 6} {0 8}} A {2.0 0} {{5 6} {6 6} down}
+    B {-1.5 0} {{1 2} {6 2} down} B {0 1.5} {{2 3} {2 2}} B {0 0} {{4 3} {4 2}}
+    B {2.0 0} {{1 7} {6 7} down} B {0 1.5} {{2 6} {2 7}} B {0 0} {{4 6} {4 7}} B {0 -1.3} {{3 4} {3 5}}
+    S {0 0} {{1 4} {1 5}} S {0 -1.3} {{5 4} {5 5}} T {0 0} {{2 4} {2 5}} T {0 0} {{4 4} {4 5}}
+}
+
+# Units that other groups enclose reach a Metal5 tunnel, which runs between
+# Metal5 shields under the grid, down the gap right of a column from the gap
+# below a row. An island at a gap crossing carries the unit's top plate down
+# to it through stacked TopVia2 and TopVia1. Each island names its gap row,
+# its unit and the gap (h or v) that its TopMetal2 follows into the unit,
+# chosen so that the TopMetal2 passes a unit of the same side or a dummy.
+# No two islands share a grid segment, which would leave it floating. The
+# tunnels start where the two sides' loads to AVSS come out nearly equal.
+set tunnels {
+    A 2 2 {{2 {3 3} h}}
+    B 3 0 {{3 {3 4} h}}
+    T 4 1 {{2 {2 4} v} {4 {4 4} v}}
+    S 5 0 {{0 {1 5} h} {5 {5 5} h}}
+    A 6 2 {{2 {3 6} h}}
 }
 
 # Single capacitors below the rows: top plate, bottom plate
@@ -183,6 +216,45 @@ proc plate_tab {x y direction} {
     return [expr {$y + $s * 7.6}]
 }
 
+proc polarity {net} {
+    if {[regexp {^(VGP|GP|OUTP|TOPP|BOTP|INP|COREA|FOLDA|SRCA)$|POS} $net]} {
+        return 0
+    }
+    if {[regexp {^(VGN|GN|OUTN|TOPN|BOTN|INN|COREB|FOLDB|SRCB)$|NEG} $net]} {
+        return 2
+    }
+    return 1
+}
+proc track_order {a b} {
+    set difference [expr {[polarity $a] - [polarity $b]}]
+    if {$difference} {
+        return $difference
+    }
+    expr {[polarity $a] == 2 ? [string compare $b $a] : [string compare $a $b]}
+}
+# Order a channel side's tracks: the nets that must stay quiet go nearest the
+# row, each between two shield tracks (|), then a free slot (-) where a
+# bridge over them lands, then the rest
+proc slots {nets} {
+    set quiet [lmap net $::sensitive {expr {$net in $nets ? $net : [continue]}}]
+    set rest [lmap net [lsort -unique $nets] {expr {$net in $::sensitive ? [continue] : $net}}]
+    if {[llength $quiet]} {
+        set quiet [concat | {*}[lmap net $quiet {list $net |}] -]
+    }
+    concat $quiet [lsort -command track_order $rest]
+}
+
+# Whether a TopVia2 at x y keeps clear of the others on its unit
+proc free_via {x y others} {
+    foreach other $others {
+        lassign $other other_x other_y
+        if {abs($other_x - $x) < 1.96 && abs($other_y - $y) < 1.96} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Nets that each row sends up and down, to size the channels
 proc row_nets {devices} {
     set up {}
@@ -199,7 +271,7 @@ proc row_nets {devices} {
         lappend up $drain $source $body
         lappend down $gate
     }
-    list [llength [lsort -unique $up]] [llength [lsort -unique $down]]
+    list [llength [slots $up]] [llength [slots $down]]
 }
 
 proc row_width {devices} {
@@ -242,7 +314,9 @@ for {set row 0} {$row < $array_rows} {incr row} {
     }
 }
 
-# Join the dummy ring's plates, TopMetal1 to TopMetal1 and Metal5 to Metal5
+# Join the dummy ring's plates, TopMetal1 to TopMetal1 and Metal5 to Metal5.
+# In the bottom row the Metal5 joint stops at a tunnel's shields.
+set tunnel_gaps [lmap {group gap band islands} $tunnels {set gap}]
 set ring {}
 for {set column 0} {$column < $columns} {incr column} {
     lappend ring [list 0 $column] [list $last_row $column]
@@ -256,7 +330,13 @@ foreach place $ring {
     set y [expr {-$row * $unit_pitch}]
     if {($row == 0 || $row == $last_row) && $column < $last_column} {
         rect metal6 $x [expr {$y - 3}] [expr {$x + $unit_pitch}] [expr {$y + 3}]
-        rect metal5 $x [expr {$y - 3}] [expr {$x + $unit_pitch}] [expr {$y + 3}]
+        set gap_x [expr {$x + $unit_pitch / 2.0}]
+        if {$row == $last_row && $column in $tunnel_gaps} {
+            rect metal5 $x [expr {$y - 3}] [expr {$gap_x - 0.9}] [expr {$y + 3}]
+            rect metal5 [expr {$gap_x + 0.9}] [expr {$y - 3}] [expr {$x + $unit_pitch}] [expr {$y + 3}]
+        } else {
+            rect metal5 $x [expr {$y - 3}] [expr {$x + $unit_pitch}] [expr {$y + 3}]
+        }
     }
     if {($column == 0 || $column == $last_column) && $row < $last_row} {
         rect metal6 [expr {$x - 3}] $y [expr {$x + 3}] [expr {$y - $unit_pitch}]
@@ -272,60 +352,136 @@ square via5 -9.5 $corner_y 0.31
 via 4 -11.0 $corner_y
 lappend stubs [list AVSS -11.0 $corner_y]
 
-# Run each group's top plates on TopMetal2 and its bottom plates on Metal4,
-# column by column, down to stubs below the array; a column has room for
-# three straps of each kind. The stacks below the array keep their TopMetal1
-# 1.64 um from the dummy row's.
+# Shield every gap between units with a TopMetal1 line 1.68 um from the plates
+set right [expr {$last_column * $unit_pitch}]
+for {set gap 0} {$gap < $last_column} {incr gap} {
+    set x [expr {($gap + 0.5) * $unit_pitch}]
+    rect metal6 [expr {$x - 0.82}] 0 [expr {$x + 0.82}] $corner_y
+}
+for {set gap 0} {$gap < $last_row} {incr gap} {
+    set y [expr {-($gap + 0.5) * $unit_pitch}]
+    rect metal6 0 [expr {$y - 0.82}] $right [expr {$y + 0.82}]
+}
+
+# Top plates: a TopVia2 on every unit of the path's group that it crosses,
+# unless another path's already sits there. The stacks below the array keep
+# their TopMetal1 1.64 um from the dummy row's.
 set stack_y [expr {$corner_y - 9.2}]
-set slots {1 {0.0} 2 {-4.2 4.2} 3 {-4.2 0.0 4.2}}
+foreach {group shift path} $paths {
+    lassign $shift dx dy
+    set top [lindex [dict get $groups $group] 0]
+    set points [lsearch -all -inline -not $path down]
+    foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+        lassign $from row column
+        lassign $to end_row end_column
+        rect metal7 [expr {min($column, $end_column) * $unit_pitch + $dx - 1.0}] [expr {-max($row, $end_row) * $unit_pitch + $dy - 1.0}] \
+            [expr {max($column, $end_column) * $unit_pitch + $dx + 1.0}] [expr {-min($row, $end_row) * $unit_pitch + $dy + 1.0}]
+        for {set r [expr {min($row, $end_row)}]} {$r <= max($row, $end_row)} {incr r} {
+            for {set c [expr {min($column, $end_column)}]} {$c <= max($column, $end_column)} {incr c} {
+                set kind [lindex $array $r $c]
+                set x [expr {$c * $unit_pitch + $dx}]
+                set y [expr {-$r * $unit_pitch + $dy}]
+                if {$kind eq $group && [free_via $x $y [expr {[info exists vias($r,$c)] ? $vias($r,$c) : {}}]]} {
+                    square via6 $x $y 0.95
+                    lappend vias($r,$c) [list $x $y]
+                } elseif {$kind ne $group && $kind ne "X"} {
+                    puts "warning: the path of $group crosses a unit of $kind at row $r, column $c"
+                }
+            }
+        }
+    }
+    if {[lindex $path end] eq "down"} {
+        lassign [lindex $points end] row column
+        set x [expr {$column * $unit_pitch + $dx}]
+        rect metal7 [expr {$x - 1.0}] [expr {-$row * $unit_pitch}] [expr {$x + 1.0}] [expr {$stack_y - 1.0}]
+        square via6 $x $stack_y 0.95
+        lappend stubs [list $top $x [plate_down $x [expr {$stack_y + 1.0}] -1]]
+    }
+}
+
+# Tunnels: an island at a gap crossing, where the grid steps back 1.64 um,
+# takes TopMetal2 from a unit's corner down to the tunnel. The TopMetal2
+# turns into the unit 2.4 um from the crossing.
+foreach {group gap band islands} $tunnels {
+    set top [lindex [dict get $groups $group] 0]
+    set x [expr {($gap + 0.5) * $unit_pitch}]
+    set upper [expr {-($band + 0.5) * $unit_pitch}]
+    foreach island $islands {
+        lassign $island crossing place band
+        lassign $place row column
+        set y [expr {-($crossing + 0.5) * $unit_pitch}]
+        set sx [expr {$column * $unit_pitch > $x ? 1 : -1}]
+        set sy [expr {-$row * $unit_pitch > $y ? 1 : -1}]
+        box values [expr {$x - 2.59}] [expr {$y - 2.59}] [expr {$x + 2.59}] [expr {$y + 2.59}]
+        erase metal6
+        square via6 $x $y 0.95
+        square via5 $x $y 0.31
+        if {$band eq "h"} {
+            rect metal7 [expr {$x - $sx * 1.0}] [expr {$y - 1.0}] [expr {$x + $sx * 4.4}] [expr {$y + 1.0}]
+            rect metal7 [expr {$x + $sx * 2.4}] [expr {$y - $sy * 1.0}] [expr {$x + $sx * 4.4}] [expr {$y + $sy * 4.4}]
+        } else {
+            rect metal7 [expr {$x - 1.0}] [expr {$y - $sy * 1.0}] [expr {$x + 1.0}] [expr {$y + $sy * 4.4}]
+            rect metal7 [expr {$x - $sx * 1.0}] [expr {$y + $sy * 2.4}] [expr {$x + $sx * 4.4}] [expr {$y + $sy * 4.4}]
+        }
+        square via6 [expr {$x + $sx * 3.45}] [expr {$y + $sy * 3.45}] 0.95
+        set upper [expr {max($upper, $y + 0.31)}]
+    }
+    set lower [expr {$stack_y - 3.8}]
+    rect metal5 [expr {$x - 0.2}] $upper [expr {$x + 0.2}] [expr {$lower - 0.15}]
+    rect metal5 [expr {$x - 1.1}] [expr {$upper + 0.7}] [expr {$x + 1.1}] [expr {$upper + 0.9}]
+    foreach side {-1 1} {
+        rect metal5 [expr {$x + $side * 0.9}] [expr {$upper + 0.9}] [expr {$x + $side * 1.1}] [expr {$lower + 0.5}]
+    }
+    via 4 $x $lower
+    lappend stubs [list $top $x $lower]
+}
+
+# Bottom plates: a Metal5 tab below each unit and a Metal4 strap for each
+# group in each column, down to stubs below the array. The straps sit at
+# these offsets from the column's centre, each near the quiet tunnels and
+# stubs of its own side.
+set bottoms {
+    1 {A 1.2} 2 {B 0.5} 3 {A -4.0 B 4.5} 4 {B -4.0 S 0.0 T 4.0}
+    5 {T -4.5 B 0.0 S 4.0} 6 {B -4.5 A 4.0} 7 {B -0.5} 8 {A 1.2}
+}
 for {set column 1} {$column < $last_column} {incr column} {
     set x [expr {$column * $unit_pitch}]
-    set present {}
     foreach group [dict keys $groups] {
-        if {[lsearch -exact [lmap row $array {lindex $row $column}] $group] >= 0} {
-            lappend present $group
+        set rows_of_group [lsearch -all [lmap row $array {lindex $row $column}] $group]
+        if {![llength $rows_of_group]} {
+            continue
         }
-    }
-    if {[llength $present] > 3} {
-        error "array column $column holds [llength $present] groups, three fit"
-    }
-    foreach group $present offset [dict get $slots [llength $present]] {
-        lassign [dict get $groups $group] top bottom
-        set slot [expr {$x + $offset}]
-        set highest ""
-        for {set row 1} {$row < $last_row} {incr row} {
-            if {[lindex $array $row $column] ne $group} {
-                continue
-            }
-            set y [expr {-$row * $unit_pitch}]
-            if {$highest eq ""} {
-                set highest $y
-            }
-            square via6 $slot $y 0.95
-            plate_tab [expr {$slot + 1.2}] $y -1
+        if {![dict exists [dict get $bottoms $column] $group]} {
+            puts "warning: column $column has no bottom strap for $group"
+            continue
         }
-        rect metal7 [expr {$slot - 1.0}] [expr {$highest + 1.0}] [expr {$slot + 1.0}] [expr {$stack_y - 1.0}]
-        square via6 $slot $stack_y 0.95
-        lappend stubs [list $top $slot [plate_down $slot [expr {$stack_y + 1.0}] -1]]
-        rect metal4 [expr {$slot + 1.0}] [expr {$highest - 7.6}] [expr {$slot + 1.4}] [expr {$stack_y - 4.0}]
-        lappend stubs [list $bottom [expr {$slot + 1.2}] [expr {$highest - 7.6}]]
+        set bottom [lindex [dict get $groups $group] 1]
+        set strap [expr {$x + [dict get $bottoms $column $group]}]
+        foreach row $rows_of_group {
+            plate_tab $strap [expr {-$row * $unit_pitch}] -1
+        }
+        set highest [expr {-[lindex $rows_of_group 0] * $unit_pitch}]
+        rect metal4 [expr {$strap - 0.2}] [expr {$highest - 7.6}] [expr {$strap + 0.2}] [expr {$stack_y - 4.0}]
+        lappend stubs [list $bottom $strap [expr {$highest - 7.6}]]
     }
 }
 
 # Lay out the rows below the array, channel by channel. Every terminal leaves
 # its device on a Metal2 stub (Metal4 from the capacitors) to a Metal3 track of
 # its net in the channel beside the row: drains, sources and rings above the
-# row, gates below it.
+# row, gates below it. Devices sit at the top of their row to keep the drain
+# and source stubs of a switch short where they run side by side.
 puts "placed [llength $stubs] capacitor stubs of the array"
 set middle [expr {($columns - 1) * $unit_pitch / 2.0}]
 set channel 1
 set top [expr {$stack_y - 5.0}]
-set channel_count($channel,above) [llength [lsort -unique [lmap stub $stubs {lindex $stub 0}]]]
+set channel_count($channel,above) [llength [slots [lmap stub $stubs {lindex $stub 0}]]]
 foreach stub $stubs {
     lassign $stub net x y
     pin $net $channel,above metal4 $x $y
 }
 set index 0
+set row_spans {}
 foreach devices $rows {
     lassign [row_nets $devices] up down
     set channel_top($channel) $top
@@ -341,9 +497,10 @@ foreach devices $rows {
         lassign $device type w l fingers nets
         set half_device [half_width $l $fingers]
         set x [expr {$x + $half_device}]
-        device XM[incr index] $type $w $l $fingers $x $centre $nets $channel,below [expr {$channel + 1}],above
+        device XM[incr index] $type $w $l $fingers $x [expr {$centre + ([tallest $devices] - $w) / 2.0}] $nets $channel,below [expr {$channel + 1}],above
         set x [expr {$x + $half_device + $ring_gap}]
     }
+    lappend row_spans [list [expr {$centre - $half}] [expr {$centre + $half}]]
     incr channel
     set channel_count($channel,above) $down
     set top [expr {$centre - $half}]
@@ -365,47 +522,46 @@ foreach plates $singles {
     set x [expr {$x + $unit_pitch}]
 }
 
-# Give every net one track in each channel side where it has a pin, the
-# positive side's nets at one edge and the negative side's at the other
+# Give every net one track in each channel side where it has a pin: the
+# quiet nets nearest the row, then the positive side's nets at one edge and
+# the negative side's at the other
 foreach pin $pins {
     lassign $pin net group layer x y
     lappend members($group) $net
     lappend reach($group,$net) $x
 }
-proc polarity {net} {
-    if {[regexp {^(VGP|GP|OUTP|TOPP|BOTP|INP|COREA|FOLDA|SRCA)$|POS} $net]} {
-        return 0
-    }
-    if {[regexp {^(VGN|GN|OUTN|TOPN|BOTN|INN|COREB|FOLDB|SRCB)$|NEG} $net]} {
-        return 2
-    }
-    return 1
-}
-proc track_order {a b} {
-    set difference [expr {[polarity $a] - [polarity $b]}]
-    if {$difference} {
-        return $difference
-    }
-    expr {[polarity $a] == 2 ? [string compare $b $a] : [string compare $a $b]}
-}
+set shields {}
 foreach group [array names members] {
     lassign [split $group ,] channel side
-    set nets [lsort -command track_order [lsort -unique $members($group)]]
+    set nets [slots $members($group)]
     set order 0
     foreach net $nets {
         if {$side eq "above"} {
-            set track($group,$net) [expr {$channel_top($channel) - $channel_margin - $order * $track_pitch}]
+            set y [expr {$channel_top($channel) - $channel_margin - $order * $track_pitch}]
         } else {
             set bottom [expr {$channel_top($channel) - $channel_margin - ($channel_count($channel,above) + [llength $nets] - 1) * $track_pitch}]
-            set track($group,$net) [expr {$bottom + $order * $track_pitch}]
+            set y [expr {$bottom + $order * $track_pitch}]
         }
-        lappend tracks($net) $group
+        if {$net eq "|"} {
+            lappend shields [list $group $y [lindex $nets $order-1] [lindex $nets $order+1]]
+        } elseif {$net eq "-"} {
+            set spare($group) $y
+        } else {
+            set track($group,$net) $y
+            set position($group,$net) $order
+            lappend tracks($net) $group
+        }
+        if {$order == 0} {
+            set first($group) $y
+        }
         incr order
     }
 }
 
 # Join the tracks of a net in several channels on one vertical Metal4 trunk,
-# at a free place near the middle of its pins
+# at a free place near the middle of its pins. A quiet net of the negative
+# side takes the place beside its positive twin, so that both cross the same
+# clock tracks and take the same charge from their edges.
 set stubs_x {}
 foreach pin $pins {
     if {[lindex $pin 2] eq "metal4"} {
@@ -422,29 +578,60 @@ proc free {x others spacing} {
     return 1
 }
 set trunked [lsort [lmap net [array names tracks] {expr {[llength $tracks($net)] > 1 ? $net : [continue]}}]]
+set trunked [concat [lmap net $sensitive {expr {$net in $trunked ? $net : [continue]}}] \
+    [lmap net $trunked {expr {$net in $sensitive ? [continue] : $net}}]]
 foreach net $trunked {
     set xs [lsort -real [concat {*}[lmap group $tracks($net) {set reach($group,$net)}]]]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
+    set index [lsearch $sensitive $net]
+    if {$index % 2 && [info exists trunk([lindex $sensitive $index-1])]} {
+        set target [expr {$trunk([lindex $sensitive $index-1]) + 3}]
+    }
+    set spacing [expr {$net in $sensitive ? 2.0 : 1.0}]
     for {set step 0} {1} {incr step} {
         set x [expr {round($target) + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
-        if {[free $x $stubs_x 1.0] && [free $x $trunks_x 1.0]} {
+        if {[free $x $stubs_x $spacing] && [free $x $trunks_x $spacing]} {
             break
         }
     }
     lappend trunks_x $x
+    if {$net in $sensitive} {
+        lappend trunks_x [expr {$x - 1.0}] [expr {$x + 1.0}]
+    }
     set trunk($net) $x
 }
+if {![info exists trunk(AVSS)]} {
+    error "AVSS has no trunk to tie the shield tracks to"
+}
 
-# Draw stubs, tracks and trunks
+# Draw stubs, tracks and trunks. A Metal4 stub from the array that would
+# cross another net's quiet track hops over the quiet block on Metal5, above
+# a Metal4 patch on AVSS, and comes back to Metal4 at its own track or at the
+# free slot.
 foreach pin $pins {
     lassign $pin net group layer x y
-    set level [expr {$layer eq "metal2" ? 2 : 3}]
     set end $track($group,$net)
     set sign [expr {$end > $y ? 1 : -1}]
-    rect $layer [expr {$x - 0.2 + 0.1 * ($level == 2)}] $y [expr {$x + 0.2 - 0.1 * ($level == 2)}] [expr {$end + $sign * 0.15}]
-    if {$level == 2} {
+    if {$layer eq "metal4" && $net ne "AVSS" && [info exists spare($group)] && $position($group,$net) > 1} {
+        set over [expr {$first($group) - $sign * $track_pitch}]
+        set land [expr {$net in $sensitive ? $end : $spare($group)}]
+        rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $over
+        via 4 $x $over
+        rect metal5 [expr {$x - 0.1}] $over [expr {$x + 0.1}] $land
+        via 4 $x $land
+        rect metal4 [expr {$x - 0.45}] [expr {$over + $sign * 0.4}] [expr {$x + 0.45}] [expr {$land - $sign * 0.4}]
+        via 3 $x $first($group)
+        lappend bridged($group) $x
+        set y $land
+        if {$land == $end} {
+            rect metal4 [expr {$x - 0.1}] [expr {$end + $sign * 0.6}] [expr {$x + 0.1}] $end
+        }
+    }
+    if {$layer eq "metal2"} {
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end + $sign * 0.15}]
         via 2 $x $end
     } else {
+        rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end + $sign * 0.15}]
         via 3 $x $end
     }
 }
@@ -460,8 +647,63 @@ foreach net [array names tracks] {
         rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
     }
     if {[info exists trunk($net)]} {
-        set ys [lsort -real [lmap group $tracks($net) {set track($group,$net)}]]
+        set ys [lmap group $tracks($net) {set track($group,$net)}]
+        if {$net eq "AVSS"} {
+            lappend ys {*}[lmap shield $shields {lindex $shield 1}]
+        }
+        set ys [lsort -real $ys]
         rect metal4 [expr {$trunk($net) - 0.2}] [lindex $ys 0] [expr {$trunk($net) + 0.2}] [lindex $ys end]
+    }
+}
+
+# Run each shield track along its quiet neighbours, past their trunks'
+# shield lines and any bridges, and over to the AVSS trunk
+foreach shield $shields {
+    lassign $shield group y before after
+    set xs [list $trunk(AVSS)]
+    if {[info exists bridged($group)]} {
+        lappend xs {*}$bridged($group)
+    }
+    foreach net [list $before $after] {
+        if {$net ni $sensitive} {
+            continue
+        }
+        lappend xs {*}$reach($group,$net)
+        if {[info exists trunk($net)]} {
+            lappend xs [expr {$trunk($net) - 1.3}] [expr {$trunk($net) + 1.3}]
+        }
+    }
+    set xs [lsort -real $xs]
+    rect metal3 [expr {[lindex $xs 0] - 1.0}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 1.0}] [expr {$y + 0.15}]
+    via 3 $trunk(AVSS) $y
+}
+
+# Line each quiet trunk with AVSS on both sides, from the shield track below
+# its lowest track to the one above its highest. Where it crosses a row of
+# devices, a Metal3 strip on AVSS also lies under it, over their Metal2 stubs.
+foreach net $sensitive {
+    if {![info exists trunk($net)]} {
+        continue
+    }
+    set ys [lsort -real [lmap group $tracks($net) {set track($group,$net)}]]
+    set low [expr {[lindex $ys 0] - $track_pitch}]
+    set high [expr {[lindex $ys end] + $track_pitch}]
+    foreach side {-1 1} {
+        set x [expr {$trunk($net) + $side * 1.0}]
+        rect metal4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        via 3 $x $low
+        via 3 $x $high
+    }
+    foreach span $row_spans {
+        lassign $span bottom top
+        if {$bottom > $low && $top < $high} {
+            set x $trunk($net)
+            rect metal3 [expr {$x - 1.2}] [expr {$bottom - 0.5}] [expr {$x + 1.2}] [expr {$top + 0.5}]
+            foreach side {-1 1} {
+                via 3 [expr {$x + $side * 1.0}] [expr {$bottom - 0.3}]
+                via 3 [expr {$x + $side * 1.0}] [expr {$top + 0.3}]
+            }
+        }
     }
 }
 
