@@ -248,11 +248,11 @@ Integrator one layout
 
 Magic draws the layout in batch from ``layout/integrator1.tcl`` when you run ``make`` or ``make layout``, and writes ``build/layout/integrator1.gds``. Every device comes from the kit's generators: sg13_hv_nmos and sg13_hv_pmos, each in its own guard ring, and cap_cmim units of 12.9 x 12.9 um.
 
-The capacitor array takes the top of the cell. It holds Cs1 and Ci1 of both sides, 40 units in five rows of eight, inside a ring of 30 dummy units whose plates are joined and tied to AVSS, so that LVS drops them. The pattern is common-centroid by columns. Ci1 of each side fills an outer column and half of the next, and Cs1 of both sides shares the two middle columns, so a column holds at most three groups. Top plates run down each column on TopMetal2 and bottom plates on Metal4. Three transistor rows follow. The first holds the sampling, DAC and reset switches of both sides with the input chopper between them, NMOS on the left and PMOS on the right. The second holds the input pair in its own well (tied to TAIL) in the middle, with the PMOS sources, cascodes, bias, output chopper, CMFB switches and DAC gate logic on either side. The third holds the NMOS sinks and cascodes, the bias diodes and the NMOS halves of the chopper, CMFB switches and logic. Cc, Cr and the three decoupling units form the bottom row.
+The capacitor array takes the top of the cell. It holds Cs1 and Ci1 of both sides, 40 units in five rows of eight on a pitch of 17.5 um, inside a ring of 30 dummy units whose plates are joined and tied to AVSS, so that LVS drops them. The pattern is common-centroid by columns. Ci1 of each side fills an outer column and half of the next, and Cs1 of both sides shares the two middle columns, so a column holds at most three groups. A TopMetal1 grid on AVSS fills every gap between units, 1.68 um from the plates. Top plates are joined on TopMetal2 paths that pass only over units of their own group and over the dummies. The units that other groups enclose (the centre unit of each half of the positive side's Ci1, the middle pair of the negative side's Ci1, and Cs1 of both sides) take their top plates from a corner to an island at a gap crossing, down through stacked TopVia2 and TopVia1 to a Metal5 tunnel that runs down the gap between two Metal5 shields on AVSS. Every TopMetal2 shape keeps more than 8 um from another net's, because Magic couples sidewalls up to that distance. Bottom plates run on one Metal4 strap for each group in each column, placed near the tunnels and stubs of their own side. Three transistor rows follow. The first holds the sampling, DAC and reset switches of both sides with the input chopper between them, NMOS on the left and PMOS on the right. The second holds the input pair in its own well (tied to TAIL) in the middle, with the PMOS sources, cascodes, bias, output chopper, CMFB switches and DAC gate logic on either side. The third holds the NMOS sinks and cascodes, the bias diodes and the NMOS halves of the chopper, CMFB switches and logic. Cc, Cr and the three decoupling units form the bottom row.
 
-The matched pairs are split into units in one row: M1/M2 as eight two-finger units in the order ABBAABBA, M3/M4 as four three-finger units ABBA, M7/M8 as single fingers ABBA, and M5/M6 and M9/M10 as single fingers ABABAB. The switches of each chopper sit in mirrored order on the two sides of the devices they serve, so both states see the same wiring. Every terminal leaves its device on a Metal2 stub to a Metal3 track of its net, in the channel above the row (drains, sources and guard rings) or below it (gates). A net with tracks in several channels has one vertical Metal4 trunk. In each channel the positive side's nets lie at one edge and the negative side's at the other. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names.
+The matched pairs are split into units in one row: M1/M2 as eight two-finger units in the order ABBAABBA, M3/M4 as four three-finger units ABBA, M7/M8 as single fingers ABBA, and M5/M6 and M9/M10 as single fingers ABABAB. The switches of each chopper sit in mirrored order on the two sides of the devices they serve, so both states see the same wiring. Every terminal leaves its device on a Metal2 stub to a Metal3 track of its net, in the channel above the row (drains, sources and guard rings) or below it (gates). Devices sit at the top of their row, which keeps drain and source stubs short. A net with tracks in several channels has one vertical Metal4 trunk. The quiet nets (VGP, VGN, GP, GN, TOPP, TOPN, COREA and COREB) take the tracks nearest their row, each between two shield tracks on AVSS, and their trunks run between two Metal4 shield lines, over a Metal3 strip on AVSS where they cross a row. The trunk of each negative-side quiet net takes the free place nearest its positive twin. GN's runs 4 um from GP's, so that both cross the same clock tracks, while the array's stubs push VGN, TOPN and COREB 9 to 18 um from theirs. A bottom-plate stub from the array that would cross a quiet track hops over the quiet block on Metal5, above a Metal4 patch on AVSS. The other nets follow, the positive side's at one edge and the negative side's at the other. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names.
 
-The drawn configuration is ``signoff/integrator1.toml``. Its run of commit d87a14f (``signoff run signoff/integrator1.toml -j 2``) gave SIGNOFF PASS, and the same run on a clean clone of commit 2529a0e gave the same figures:
+The drawn configuration is ``signoff/integrator1.toml``. Its run of commit 04a265c (``signoff run signoff/integrator1.toml -j 2``) gave SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -264,15 +264,17 @@ The drawn configuration is ``signoff/integrator1.toml``. Its run of commit d87a1
    * - LVS
      - 128 devices and 27 ports match
    * - int1_pm_dm, extracted, 3 corners, 2 modes, 3 temperatures, worse chopper state
-     - 88.9 to 100.8 degrees, worst at ss_cold in mode 1 at 85 C (limit 55)
+     - 90.3 to 100.4 degrees, worst at ss_cold in mode 1 at 85 C (limit 55)
    * - fault unit_moved
-     - caught by LVS (Cs1 of the positive side 832.05 um2 of MIM against 665.64 um2)
+     - caught by LVS (the moved unit is left with both plates unconnected: 59 nets in the layout against 57)
    * - fault output_chopper_swapped
      - caught by int1_pm_dm (0 degrees at all 18 points)
    * - wiring, extracted
-     - 1,766 fF
+     - 2,303 fF
    * - area
-     - 45,651 um2 (162.6 x 280.8 um)
+     - 54,230 um2 (176.1 x 308.0 um)
+
+The run took 3 minutes 31 s on 2 cores, 154 s of it for the two faults.
 
 Extraction against the schematic
    The extracted netlist (``signoff extract``, same commit) has one device for each finger and the wiring as capacitors only:
@@ -291,18 +293,18 @@ Extraction against the schematic
         - 77 (47 and the 30 shorted dummies)
       * - wiring capacitors
         - 34 estimates, 176 fF in all (now removed)
-        - 772, 1,766 fF in all
+        - 742, 2,303 fF in all
       * - wiring on VGP, VGN
         - 20 fF each
-        - 151.9 and 154.5 fF
+        - 208.1 and 175.9 fF
       * - wiring on OUTP, OUTN
         - 20 fF each
-        - 170.6 and 208.9 fF
+        - 203.2 and 242.8 fF
 
-   Of the wiring on VGP, 56.8 fF goes to AVSS, 29.9 fF to VGN and 24.2 fF to OUTP. OUTN carries 38 fF more than OUTP. Its largest extra couplings are to BOTN (13.4 fF, against 3.6 fF from OUTP to BOTP), AVDD and VBNC.
+   Of the wiring on VGP, 183.1 fF goes to AVSS (150.5 fF from VGN) and 18.1 fF to OUTP (18.2 fF from VGN to OUTN). Most of the load to AVSS is the grid and the tunnel shields.
 
 Loop figures, extracted and schematic
-   The extracted figures come from the run above, the schematic's from ``signoff sim signoff/integrator1.toml int1_loop --schematic -j 2`` on the same sources (the schematic without wire loads). Each cell gives -40, 27 and 85 C. The two chopper states differ by at most 0.2 degrees.
+   The extracted figures come from the run of commit 04a265c above, the schematic's from ``signoff sim signoff/integrator1.toml int1_loop --schematic -j 2`` on the same sources (the schematic without wire loads). Each cell gives -40, 27 and 85 C. The two chopper states differ by at most 0.2 degrees.
 
    .. list-table::
       :header-rows: 1
@@ -315,55 +317,55 @@ Loop figures, extracted and schematic
         - unity_dm extracted (MHz)
         - unity_dm schematic (MHz)
       * - tt, mode 0
-        - 95.5 / 96.9 / 97.8
+        - 94.7 / 96.1 / 96.9
         - 102.0 / 104.3 / 105.6
-        - 97.4 / 99.6 / 100.9
+        - 95.0 / 96.7 / 97.7
         - 103.8 / 107.5 / 109.9
-        - 23.8 / 21.0 / 18.9
+        - 22.2 / 19.5 / 17.4
         - 34.2 / 31.1 / 28.5
       * - tt, mode 1
-        - 97.8 / 98.0 / 97.5
+        - 97.1 / 97.6 / 97.4
         - 104.1 / 102.4 / 100.1
-        - 102.3 / 105.0 / 106.6
+        - 98.7 / 100.7 / 102.0
         - 112.5 / 117.5 / 120.5
-        - 43.1 / 40.5 / 38.0
+        - 39.5 / 36.8 / 34.3
         - 70.3 / 70.6 / 68.2
       * - ss_cold, mode 0
-        - 99.9 / 100.7 / 100.8
+        - 99.1 / 100.1 / 100.4
         - 107.5 / 107.1 / 106.1
-        - 103.9 / 107.1 / 108.8
+        - 100.1 / 102.6 / 103.9
         - 114.5 / 120.5 / 123.6
-        - 24.8 / 22.8 / 20.9
+        - 22.8 / 20.8 / 19.0
         - 39.3 / 38.8 / 36.8
       * - ss_cold, mode 1
-        - 95.4 / 91.3 / 88.9
+        - 96.1 / 92.6 / 90.3
         - 94.1 / 87.9 / 84.7
-        - 110.5 / 112.6 / 112.9
+        - 105.3 / 107.4 / 108.1
         - 126.0 / 123.5 / 118.9
-        - 50.6 / 48.2 / 44.6
+        - 45.8 / 43.8 / 40.7
         - 91.1 / 86.9 / 80.2
       * - ff_hot, mode 0
-        - 92.5 / 93.7 / 94.4
+        - 91.8 / 92.9 / 93.6
         - 97.6 / 99.5 / 100.7
-        - 94.3 / 95.8 / 96.7
+        - 92.6 / 93.7 / 94.4
         - 98.9 / 101.5 / 103.1
-        - 25.0 / 21.8 / 19.3
+        - 23.3 / 20.2 / 17.9
         - 35.7 / 31.5 / 28.2
       * - ff_hot, mode 1
-        - 95.0 / 96.0 / 96.5
+        - 94.2 / 95.3 / 95.8
         - 101.6 / 102.8 / 103.0
-        - 97.9 / 99.7 / 100.9
+        - 95.2 / 96.6 / 97.5
         - 105.2 / 108.6 / 110.8
-        - 42.9 / 38.9 / 35.7
+        - 39.5 / 35.7 / 32.6
         - 65.6 / 62.1 / 58.8
 
-   The wiring lowers the differential unity-gain frequency to 55 to 70 % of the schematic's. Note that int1_pm_cm is judged only in the modulator's configuration, on the schematic.
+   The wiring lowers the differential unity-gain frequency to 50 to 65 % of the schematic's. Note that int1_pm_cm is judged only in the modulator's configuration.
 
 Settling with the drawn integrator one
-   The modulator's configuration still simulates integrator one's schematic. To see what the wiring does to the settling rows, int1_step was run (``signoff sim ... int1_step -j 2``) on a copy of commit d87a14f whose modulator configuration took integrator one from its layout. int1_settle_fast read 63.3 to 117.7 ns (limit 200 ns) and int1_settle_slow 108.5 to 173.0 ns (limit 400 ns), worst at ss_cold, 85 C in both modes, against 57.4 to 109.6 ns and 97.6 to 160.2 ns on the schematic with its wire loads (clean-clone CI run of commit fcb9f1c). At tt, mode 1, 27 C the same copy gave 82.8 ns from the layout and 74.8 ns from the schematic without wire loads.
+   Since commit e10a34a the modulator's configuration simulates integrator one's extracted layout. On commit 04a265c, int1_step (``signoff sim signoff/modulator.toml int1_step --corner tt -j 2`` and the same with ``--corner ss_cold,ff_hot``) gave int1_settle_fast 66.1 to 120.9 ns (limit 200 ns) and int1_settle_slow 113.6 to 179.1 ns (limit 400 ns), worst at ss_cold, 85 C in both modes, and int1_chopper_break 1.77 ns at least. A copy of commit d87a14f whose modulator configuration took integrator one from its layout had given 63.3 to 117.7 ns and 108.5 to 173.0 ns, against 57.4 to 109.6 ns and 97.6 to 160.2 ns on the schematic with its wire loads (clean-clone CI run of commit fcb9f1c).
 
 Run times
-   Measured one at a time on this machine, on the same sources: drawing 2.3 s, DRC 6 s (17 s inside the whole run, beside its simulations), LVS 1.7 s, ``signoff extract`` 1.7 s, and one int1_loop run (one corner point, both chopper states) 7.4 s. The whole ``signoff run`` took 3 minutes 34 s on 2 cores, 138 s of it for the two faults, and 4 minutes 8 s on the clean clone.
+   Measured one at a time on this machine, on commit d87a14f: drawing 2.3 s, DRC 6 s (17 s inside the whole run, beside its simulations), LVS 1.7 s, ``signoff extract`` 1.7 s, and one int1_loop run (one corner point, both chopper states) 7.4 s. The whole ``signoff run`` took 3 minutes 34 s on 2 cores, 138 s of it for the two faults, and 4 minutes 8 s on the clean clone.
 
 Output chopper fault in the modulator's configuration
    The patch now swaps the output chopper in the layout script too. In the modulator's configuration it still fails int1_settle_fast, with 233.9 to 239.5 ns at all nine points (``signoff run signoff/modulator.toml --only faults -j 2`` on the working tree after commit d87a14f, whose later changes touch only comments, messages and documents). That run was stopped before its clean baseline, which reruns the whole specification, so the check itself was not completed there.
@@ -397,3 +399,58 @@ Operating point with KLU
 
 Both chopper states
    The loop bench held the chopper in state A only, although the row names the worse state. It now runs a cell that has an input chopper in both states and reports the worse, with each state's figures beside it.
+
+Couplings into the chopped and virtual-ground nets
+   The extraction of commit e10a34a (``signoff extract signoff/integrator1.toml integrator1``) coupled the OTA's gates GP and GN to the bottom plates, the inputs and the clocks, and the two sides' virtual grounds and top plates to each other. Because the input chopper joins GP to VGP in state A and to VGN in state B, charge from a bottom plate or a clock edge landed on one side in one state and on the other side in the other. The int1_step bench (``signoff sim signoff/modulator.toml int1_step --corner tt -j 2``) on that commit gave step_a_v = 0.4991 and step_b_v = -0.4957 at 27 C in mode 1 against 0.4999 in both states on the schematic, so the weight differed by 0.7 % between the states.
+
+   There were four causes. The GP and GN tracks lay next to BOTP, INP, CHAB and P2DB in the channels, and the trunks of COREB, CHAB and P2DB ran side by side. In the array, the TopMetal2 straps of Cs1 of both sides ran 2.2 um apart in the middle columns and crossed units of other groups, and adjacent units of different groups faced each other across the gaps. Bottom-plate stubs crossed the virtual grounds' tracks on their way down. The drain and source stubs of the input chopper's switches ran side by side for about 15 um, because the small devices sat at the middle of a 30 um row.
+
+   The layout now keeps every quiet net away from the others, as the floorplan above describes: AVSS shield tracks and trunk lines, the TopMetal1 grid in the array at a pitch of 17.5 um instead of 16 um, TopMetal2 over own units and dummies only, shielded Metal5 tunnels for the enclosed units, bridged bottom-plate stubs, devices at the top of their rows, and the trunk of GN beside that of GP. The couplings below (fF) come from ``signoff extract`` on commits e10a34a and 04a265c:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pair
+        - Before
+        - After
+      * - GP-BOTP, GN-BOTN
+        - 3.63, 3.55
+        - 0.04, 0.05
+      * - GP-INP, GN-INN
+        - 3.33, 3.38
+        - 0.02, 0.02
+      * - GP-CHAB, GN-P2DB
+        - 2.70, 2.05
+        - 0.08, 0.00
+      * - COREB-CHAB, COREB-P2DB
+        - 2.79, 1.87
+        - 0.25, 0.09
+      * - VGP-VGN
+        - 29.91
+        - 0.34
+      * - TOPP-TOPN, TOPP-VGN, TOPN-VGP
+        - 15.79, 7.63, 0.39
+        - 0.15, 0.06, 0.09
+      * - VGP-OUTN, VGN-OUTP
+        - 2.03, 1.96
+        - 0.36, 0.21
+      * - VGP-OUTP, VGN-OUTN
+        - 24.19, 27.08
+        - 18.08, 18.15
+      * - GP-GN
+        - 6.81
+        - 0.46
+
+   With the same bench on commit 04a265c, step_a_v is 0.50006 to 0.50009 V and step_b_v -0.49978 to -0.49980 V at tt over both modes and -40, 27 and 85 C, at most 0.30 mV (0.06 %) apart and within 0.05 % of 0.5 V. At ss_cold and ff_hot (``--corner ss_cold,ff_hot``) the two states are at most 0.47 mV apart, at ff_hot. The settling figures are given above.
+
+   Some couplings above 0.5 fF remain, all between terminals of one device. GP-VGN and GN-VGP (0.91 and 0.74 fF, from 2.81 and 3.27 fF) are the drain and source of the chopper's own switches, COREA-OUTN and COREB-OUTP (1.75 and 1.81 fF) those of the output chopper's, and TOPP-BOTP and TOPN-BOTN (4.37 and 4.51 fF) the fringe between the two plates of each Cs1 unit. COREA-FOLDB and COREB-FOLDA (0.58 and 0.69 fF) lie between neighbouring cascodes.
+
+   Every coupling of a quiet net to a signal net matches its mirror within 1 fF. The loads to the supplies do not: VGP-AVSS is 183.1 fF against 150.5 fF on VGN, COREB-AVSS 55.2 fF against 51.9 fF on COREA, TOPP-AVDD 2.95 fF against 1.43 fF on TOPN, and TOPN-AVSS 70.7 fF against 69.7 fF on TOPP. The positive side's Ci1 needs two tunnels and TopMetal2 over the dummy rows where the negative side's needs one tunnel, because of the common-centroid pattern. These loads shift each side's feedback factor by well under 1 % and do not change between the chopper states, and the step figures above include them.
+
+   The grid and the shields add load to the virtual grounds: the wiring rose from 1,766 to 2,303 fF, the differential unity-gain frequency at tt, mode 0, 27 C fell from 21.0 to 19.5 MHz, and int1_pm_dm moved from 88.9 to 90.3 degrees at its worst point. The area grew from 45,651 to 54,230 um2.
+
+Measuring couplings in pieces
+   Magic couples two shapes of the same layer up to 8 um apart, so a TopMetal2 island patch 6.8 um from another net's strap gave 0.26 fF on its own. A single extraction does not show where a coupling comes from. Giving every track and stub a label and erasing one region at a time in a copy of the layout kept the net names and showed each region's share.
+
+Isolated grid pieces
+   Two islands at neighbouring gap crossings leave the grid segment between them with no connection to AVSS, and Magic extracts it as an unnamed net while LVS still matches. The islands are placed so that no two share a segment.

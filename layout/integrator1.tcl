@@ -560,8 +560,8 @@ foreach group [array names members] {
 
 # Join the tracks of a net in several channels on one vertical Metal4 trunk,
 # at a free place near the middle of its pins. A quiet net of the negative
-# side takes the place beside its positive twin, so that both cross the same
-# clock tracks and take the same charge from their edges.
+# side takes the free place nearest its positive twin, so that both cross the
+# same clock tracks and take the same charge from their edges.
 set stubs_x {}
 foreach pin $pins {
     if {[lindex $pin 2] eq "metal4"} {

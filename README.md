@@ -13,13 +13,13 @@ alphachop is hard IP for a pressure-sensor chip in IHP SG13G2: a fully different
 
 The OTA of integrator one is chopped at its inputs and at its core outputs, so its offset and flicker noise move to fs/2, where the loop and the decimator remove them. The sinc3 decimator and the real-number model are not built yet (see the open items below).
 
-Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 162.6 x 280.8 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
+Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 176.1 x 308.0 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
 
 ![Integrator one layout](doc/integrator1_layout.png)
 
 ## Results
 
-All figures below but the last row come from the schematic (the netlists that `make` writes from `xschem/`, with estimated wire loads). They were made in the run named in the last column, a whole `make check` on a clean clone (80 minutes on 8 cores), which later CI runs supersede: the table that `signoff run` leaves in `build/signoff/modulator/spec/table.md` holds the figures of the current sources. Since integrator one is drawn, its schematic carries no wire loads, and the modulator's configuration still simulates that schematic.
+All figures below but the last row come from the schematic (the netlists that `make` writes from `xschem/`, with estimated wire loads). They were made in the run named in the last column, a whole `make check` on a clean clone (80 minutes on 8 cores), which later CI runs supersede: the table that `signoff run` leaves in `build/signoff/modulator/spec/table.md` holds the figures of the current sources. Since integrator one is drawn, its schematic carries no wire loads. From commit e10a34a on, the modulator's configuration simulates integrator one's extracted layout instead, so the schematic rows of the table predate that change. The design notes give the settling figures of the layout.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -33,7 +33,7 @@ All figures below but the last row come from the schematic (the netlists that `m
 | int1_offset (6 samples a corner and mode) | +/-250 uV | -10.9 to +46.0 uV at tt, -7.2 to +31.7 uV at ss_cold, -25.7 to +64.5 uV at ff_hot, over the 34 of 36 runs that ended; two ss_cold runs stopped in the supply ramp, so the row stays open | clean-clone CI run of commit fcb9f1c |
 | startup | 16 cycles | 4 or 5 cycles in eight of twelve runs; 40 cycles (the whole window) at ff_hot in mode 0 at 85 C and in mode 1 at -40 C, where integrator one's output common mode sits 20.5 and 21.1 mV above VCM against the bench's 20 mV; two runs stopped in the supply ramp; the row stays open | clean-clone CI run of commit fcb9f1c |
 | largest abs(Vgs), abs(Vds) | none (printed) | 3.83 V (startup bench) and 3.96 V (int1_step bench), both at ff_hot, 3.6 V | clean-clone CI run of commit fcb9f1c |
-| int1_pm_dm, extracted (signoff/integrator1.toml) | 55 degrees | 88.9 degrees at the worst point, ss_cold mode 1 at 85 C, in the worse chopper state; DRC clean, LVS matched (met) | `signoff run signoff/integrator1.toml -j 2` on commit d87a14f |
+| int1_pm_dm, extracted (signoff/integrator1.toml) | 55 degrees | 90.3 degrees at the worst point, ss_cold mode 1 at 85 C, in the worse chopper state; DRC clean, LVS matched (met) | `signoff run signoff/integrator1.toml -j 2` on commit 04a265c |
 
 The model, agreement, dynamic-range and decimator rows are not built yet. The stretch rows (offset within 50 uV, peak SNDR of 86 dB) gate nothing: the offset samples above reach 64.5 uV at ff_hot, and the model does not exist yet.
 
