@@ -126,8 +126,8 @@ The first cut was read block by block and run at typical in both modes, with int
    * - R16
      - Five runs at -40 C stopped in their supply ramp with "timestep too small", at regenerative events: a latch of the phase generator or the comparator resolving while the supply passes 0.8 to 1.4 V.
      - high
-     - See the design notes (stalls in the supply ramp).
-     - every corner run of ``mean_pos``, ``mean_neg``, ``int1_offset`` and ``startup``
+     - The stops came where a latch resolved from a balanced state: the first-cut phase generator's flip-flops and the comparator's output latch during the ramp, and the comparator's StrongARM stage deciding on integrator two's shorted outputs during reset. The new phase generator has no flip-flop. RST now holds the comparator's output latch (D low) and keeps its StrongARM stage precharged, so no latch resolves a balanced input during power-up or reset. Simulator options only moved the stops (design notes).
+     - every corner run of ``mean_pos``, ``mean_neg``, ``int1_offset`` and ``startup``; a batch of 42 shortened runs at the three corners
 
 Review of the work orders for corners, layout and model
 -------------------------------------------------------
