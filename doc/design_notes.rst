@@ -138,7 +138,7 @@ Cost of the benches after the new phase generator
    The first cut's offset run is the 24-cycle measurement with the first-cut block; the others ran their whole 138 (offset) or 280 (modulator) cycles. In the offset bench the points gather in the 20 ns after each clock edge, about 230 each, where the phase lines, the chopper lines and the DAC logic of both integrators switch one after the other at steps of 30 to 100 ps. Only about 85 points a cycle are set by the 10 ns step limit.
 
 Simulator options compared
-   Each option was run on every bench at tt against the same commit without it. chgtol 1e-13 and cshunt 1e-16 together (commit 9a0c83b): int1_step settling within 0.9 ns and the chopper margin within 0.04 ns, int1_loop and int2_loop margins within 0.1 degrees, the start-up figures within 0.3 mV, the offset samples +1.3 and +0.6 uV (10.6 and 36.9 uV against 9.3 and 36.2 uV, schematic), the modulator's means moved by one bit of 128 (0.500 against 0.484) at equal power, and one start-up run stopped with "timestep too small". chgtol 1e-13 alone (commit 0dd2864): int1_step within 0.8 ns, the loops equal, the start-up figures within 0.3 mV, the modulator's means equal in mode 0 and one bit apart in mode 1, power equal to four digits, time 0.46 to 0.58 of the default; one start-up run (tt, mode 1, -40 C) stopped at 6.02 us, in the supply ramp while integrator one's folding nodes moved. chgtol 1e-12 (commit e10a34a) cut the time to 0.41 of the default and stopped one of two offset runs and one start-up run. With the comparator's reset in place, a batch of 42 short runs (start-up at every corner, the first 40 cycles of the modulator and offset benches) ran to its end with the default options, and stopped twice with chgtol 1e-13 until the comparator also stopped deciding in reset (see above). A last batch with chgtol 1e-13 ran the whole offset and modulator benches at every corner (commit 99df0c5), the two benches that hold most of CI's time: the six modulator runs and 32 offset runs ended, and the offset run at ss_cold, mode 1, sample 1 stopped at 62 us, in normal operation. So every option that loosens the step control also lets some run stop, at a place that moves with any change of the circuit, and every bench keeps the default chgtol.
+   Each option was run on every bench at tt against the same commit without it. chgtol 1e-13 and cshunt 1e-16 together (commit 9a0c83b): int1_step settling within 0.9 ns and the chopper margin within 0.04 ns, int1_loop and int2_loop margins within 0.1 degrees, the start-up figures within 0.3 mV, the offset samples +1.3 and +0.6 uV (10.6 and 36.9 uV against 9.3 and 36.2 uV, schematic), the modulator's means moved by one bit of 128 (0.500 against 0.484) at equal power, and one start-up run stopped with "timestep too small". chgtol 1e-13 alone (commit 0dd2864): int1_step within 0.8 ns, the loops equal, the start-up figures within 0.3 mV, the modulator's means equal in mode 0 and one bit apart in mode 1, power equal to four digits, time 0.46 to 0.58 of the default; one start-up run (tt, mode 1, -40 C) stopped at 6.02 us, in the supply ramp while integrator one's folding nodes moved. chgtol 1e-12 (commit e10a34a) cut the time to 0.41 of the default and stopped one of two offset runs and one start-up run. With the comparator's reset in place, a batch of 42 short runs (start-up at every corner, the first 40 cycles of the modulator and offset benches) ran to its end with the default options, and stopped twice with chgtol 1e-13 until the comparator also stopped deciding in reset (see above). A last batch with chgtol 1e-13 ran the whole offset and modulator benches at every corner (commit 99df0c5), the two benches that hold most of CI's time: the six modulator runs and 23 offset runs ended, the offset run at ss_cold, mode 1, sample 1 stopped at 62 us, in normal operation, and the batch was stopped there. So every option that loosens the step control also lets some run stop, at a place that moves with any change of the circuit, and every bench keeps the default chgtol.
 
 Operating point of the switched-capacitor benches
    The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns (1 us in the modulator and offset benches, which stalled on the faster rise at reltol 1e-3) while reset is held, so the operating point is the unpowered circuit.
