@@ -12,6 +12,7 @@ CONFIG := signoff/modulator.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs
 OVERLOAD_CORNERS := tt,ss_cold
+JOBS ?= 2
 
 .PHONY: all layout sim check test clean crossings overload
 
@@ -63,7 +64,7 @@ crossings: all
 	        int1_loop:$(CROSSING_CORNERS) int2_loop:$(CROSSING_CORNERS) phase_generator:tt,$(CROSSING_CORNERS); do \
 	    bench=$${run%%:*}; corners=$${run#*:}; \
 	    echo "== $$bench at $$corners, log in build/crossings/$$bench.log"; \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corners -j 2 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corners -j $(JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	    grep -E '^(row |SIGNOFF )' build/crossings/$$bench.log || true; \
 	done; \
 	exit $$status
@@ -71,7 +72,7 @@ crossings: all
 # Run the whole modulator at 0.9 FS in both modes, at tt and at the corner with the least swing
 overload: all
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) overload --corner $(OVERLOAD_CORNERS) --at mode=0,1 -j 2 --out build/crossings/overload 2>&1 | tee build/crossings/overload.log
+	signoff sim $(CROSSINGS) overload --corner $(OVERLOAD_CORNERS) --at mode=0,1 -j $(JOBS) --out build/crossings/overload 2>&1 | tee build/crossings/overload.log
 
 clean:
 	rm -rf build
