@@ -17,6 +17,18 @@ set unit_pitch 17.5
 # each of their tracks and shield lines each trunk
 set sensitive {VGP VGN GP GN TOPP TOPN COREA COREB}
 
+# Nets of the amplifier's two halves, each with its twin. A clock edge that
+# reaches one twin more than the other kicks the output differentially just
+# before the chopper flips, which the chopper turns into offset. The twins of
+# a pair take mirrored or shared track extents and mirrored trunks, AVSS
+# tracks and lines part them from every other net, and every other trunk
+# crosses both twins or neither.
+set twins {OUTP OUTN BOTP BOTN INP INN FOLDA FOLDB SRCA SRCB CR_POS_OUT CR_NEG_OUT CR_POS_CTRL CR_NEG_CTRL}
+foreach {positive negative} $twins {
+    set twin($positive) $negative
+    set twin($negative) $positive
+}
+
 # Capacitor array, top row first: A is Ci1 and S is Cs1 of the positive side,
 # B and T the same of the negative side, X a dummy with both plates on AVSS.
 # The groups are listed with their top and bottom plates.
@@ -66,10 +78,10 @@ set tunnels {
     A 6 2 {{2 {3 6} h}}
 }
 
-# Single capacitors below the rows: top plate, bottom plate
+# Single capacitors below the rows, in mirrored order: top plate, bottom plate
 set singles {
-    {CMFB OUTP} {CMFB OUTN} {CR_POS_CTRL CR_POS_OUT} {CR_NEG_CTRL CR_NEG_OUT}
-    {VBNC AVSS} {CMREF AVSS} {AVDD IBB}
+    {CR_POS_CTRL CR_POS_OUT} {CMFB OUTP} {VBNC AVSS} {AVDD IBB}
+    {CMREF AVSS} {CMFB OUTN} {CR_NEG_CTRL CR_NEG_OUT}
 }
 
 # Transistor rows, top first: the switches of both sides, the PMOS amplifier
@@ -108,8 +120,8 @@ set rows {
         {p 10 1 1 {COREA IBB SRCA}} {p 10 1 1 {COREB IBB SRCB}} {p 10 1 1 {COREB IBB SRCB}} {p 10 1 1 {COREA IBB SRCA}}
         {p 6 0.4 1 {OUTN CHBB COREA}} {p 6 0.4 1 {OUTN CHAB COREB}}
         {p 2 0.4 1 {VCM P2DB CR_NEG_OUT}} {p 6 0.4 1 {OUTN P1DB CR_NEG_OUT}}
-        {p 2 0.5 1 {NEG_REFN DB NOR_NEG_MID}} {p 2 0.5 1 {NOR_NEG_MID P2DB AVDD}}
-        {p 2 0.5 1 {NEG_REFP_B DB AVDD}} {p 2 0.5 1 {NEG_REFP_B P2D AVDD}}
+        {p 2 0.5 1 {NOR_NEG_MID DB NEG_REFN}} {p 2 0.5 1 {AVDD P2DB NOR_NEG_MID}}
+        {p 2 0.5 1 {AVDD DB NEG_REFP_B}} {p 2 0.5 1 {AVDD P2D NEG_REFP_B}}
     }
     {
         {n 1 0.6 1 {POS_REFP_B P2D NAND_POS_MID}} {n 1 0.6 1 {NAND_POS_MID D AVSS}}
@@ -124,7 +136,7 @@ set rows {
         {n 3 0.45 1 {OUTN CHB COREA}} {n 3 0.45 1 {OUTN CHA COREB}}
         {n 1.2 0.45 1 {CMREF P2 CR_NEG_CTRL}} {n 1.2 0.45 1 {CMFB P1 CR_NEG_CTRL}}
         {n 2 0.45 1 {VCM P2D CR_NEG_OUT}} {n 3 0.45 1 {OUTN P1D CR_NEG_OUT}}
-        {n 1 0.6 1 {NEG_REFN DB AVSS}} {n 1 0.6 1 {NEG_REFN P2DB AVSS}}
+        {n 1 0.6 1 {AVSS DB NEG_REFN}} {n 1 0.6 1 {AVSS P2DB NEG_REFN}}
         {n 1 0.6 1 {AVSS DB NAND_NEG_MID}} {n 1 0.6 1 {NAND_NEG_MID P2D NEG_REFP_B}}
     }
 }
@@ -234,14 +246,41 @@ proc track_order {a b} {
 }
 # Order a channel side's tracks: the nets that must stay quiet go nearest the
 # row, each between two shield tracks (|), then a free slot (-) where a
-# bridge over them lands, then the rest
+# bridge over them lands, then the rest, the DAC logic nets of the two sides
+# paired first, then the positive and the negative twins, each group between
+# shield tracks. No stub of the rest thus crosses a
+# twin's track, and the twins' own stubs cross the rest's tracks in mirrored
+# places.
 proc slots {nets} {
+    set nets [lsort -unique $nets]
     set quiet [lmap net $::sensitive {expr {$net in $nets ? $net : [continue]}}]
-    set rest [lmap net [lsort -unique $nets] {expr {$net in $::sensitive ? [continue] : $net}}]
+    set positive [lmap {net other} $::twins {expr {$net in $nets ? $net : [continue]}}]
+    set negative [lmap {other net} $::twins {expr {$net in $nets ? $net : [continue]}}]
+    set rest [lmap net $nets {expr {$net in $::sensitive || $net in $::twins ? [continue] : $net}}]
+    set order {}
     if {[llength $quiet]} {
-        set quiet [concat | {*}[lmap net $quiet {list $net |}] -]
+        set order [concat | {*}[lmap net $quiet {list $net |}] -]
     }
-    concat $quiet [lsort -command track_order $rest]
+    foreach net [lsort [lmap net $rest {expr {[polarity $net] == 0 ? $net : [continue]}}]] {
+        lappend order $net
+        if {[string map {POS NEG} $net] in $rest} {
+            lappend order [string map {POS NEG} $net]
+        }
+    }
+    foreach net [lsort -command track_order $rest] {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    foreach group [list $positive $negative] {
+        if {[llength $group]} {
+            if {[llength $order] && [lindex $order end] ni {| -}} {
+                lappend order |
+            }
+            lappend order {*}$group |
+        }
+    }
+    return $order
 }
 
 # Whether a TopVia2 at x y keeps clear of the others on its unit
@@ -488,7 +527,7 @@ foreach devices $rows {
     set height [expr {($channel_count($channel,above) + $up) * $track_pitch + 2 * $channel_margin}]
     set half [expr {[tallest $devices] / 2.0 + 0.74}]
     set centre [expr {$top - $height - $half}]
-    set x [expr {$middle - [row_width $devices] / 2.0}]
+    set x [expr {$middle - ([row_width $devices] - $ring_gap) / 2.0}]
     foreach device $devices {
         if {$device eq "gap"} {
             set x [expr {$x + $well_gap}]
@@ -516,9 +555,10 @@ set y [expr {$top - $height - 12.0}]
 set x [expr {$middle - $singles_width / 2.0 + $unit_pitch / 2.0}]
 foreach plates $singles {
     lassign $plates top bottom
+    set side [expr {[polarity $bottom] == 2 ? 1 : -1}]
     place $unit XC[incr index] $x $y
-    pin $top $channel,below metal4 [expr {$x - 2.0}] [plate_down [expr {$x - 2.0}] [expr {$y + 6.0}] 1]
-    pin $bottom $channel,below metal4 [expr {$x + 2.0}] [plate_tab [expr {$x + 2.0}] $y 1]
+    pin $top $channel,below metal4 [expr {$x + $side * 2.0}] [plate_down [expr {$x + $side * 2.0}] [expr {$y + 6.0}] 1]
+    pin $bottom $channel,below metal4 [expr {$x - $side * 2.0}] [plate_tab [expr {$x - $side * 2.0}] $y 1]
     set x [expr {$x + $unit_pitch}]
 }
 
@@ -577,41 +617,249 @@ proc free {x others spacing} {
     }
     return 1
 }
+
+# The same over a span only: others are {x low high}, Metal4 stubs and trunks
+set stubs_span {}
+foreach pin $pins {
+    lassign $pin net group layer x y
+    if {$layer eq "metal4"} {
+        set end $track($group,$net)
+        lappend stubs_span [list $x [expr {min($y, $end) - 1.0}] [expr {max($y, $end) + 1.0}]]
+    }
+}
+# Metal2 stubs in the channels, by net. A trunk right above one would couple
+# to it along its whole length, which no shield line stops.
+set wires_span {}
+foreach pin $pins {
+    lassign $pin net group layer x y
+    if {$layer ne "metal2" || $net in {AVDD AVSS}} {
+        continue
+    }
+    set end $track($group,$net)
+    foreach span $row_spans {
+        lassign $span bottom top
+        if {$y >= $bottom && $y <= $top} {
+            set y [expr {$end > $y ? $top : $bottom}]
+        }
+    }
+    lappend wires_span [list $x [expr {min($y, $end)}] [expr {max($y, $end)}] $net]
+}
+proc clear_of_wires {x low high nets} {
+    foreach wire $::wires_span {
+        lassign $wire wire_x wire_low wire_high net
+        if {$net in $nets && abs($wire_x - $x) < 1.5 && $wire_low < $high && $wire_high > $low} {
+            return 0
+        }
+    }
+    return 1
+}
+proc free_over {x low high others spacing} {
+    foreach other $others {
+        lassign $other other_x other_low other_high
+        if {abs($other_x - $x) < $spacing && $other_low < $high + 1.0 && $other_high > $low - 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+proc trunk_span {net} {
+    set ys [lmap group $::tracks($net) {set ::track($group,$net)}]
+    if {[info exists ::twin($net)]} {
+        lappend ys {*}[lmap group $::tracks($::twin($net)) {set ::track($group,$::twin($net))}]
+    }
+    list [expr {[tcl::mathfunc::min {*}$ys] - $::track_pitch}] [expr {[tcl::mathfunc::max {*}$ys] + $::track_pitch}]
+}
 set trunked [lsort [lmap net [array names tracks] {expr {[llength $tracks($net)] > 1 ? $net : [continue]}}]]
-set trunked [concat [lmap net $sensitive {expr {$net in $trunked ? $net : [continue]}}] \
-    [lmap net $trunked {expr {$net in $sensitive ? [continue] : $net}}]]
-foreach net $trunked {
+set quiet_trunked [lmap net $sensitive {expr {$net in $trunked ? $net : [continue]}}]
+set twin_trunked [lmap net $trunked {expr {[info exists twin($net)] ? $net : [continue]}}]
+set rest_trunked [lmap net $trunked {expr {$net in $sensitive || [info exists twin($net)] ? [continue] : $net}}]
+set mirror [expr {2 * $middle}]
+
+# Quiet trunks
+foreach net $quiet_trunked {
     set xs [lsort -real [concat {*}[lmap group $tracks($net) {set reach($group,$net)}]]]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
     set index [lsearch $sensitive $net]
     if {$index % 2 && [info exists trunk([lindex $sensitive $index-1])]} {
         set target [expr {$trunk([lindex $sensitive $index-1]) + 3}]
     }
-    set spacing [expr {$net in $sensitive ? 2.0 : 1.0}]
     for {set step 0} {1} {incr step} {
         set x [expr {round($target) + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
-        if {[free $x $stubs_x $spacing] && [free $x $trunks_x $spacing]} {
+        if {[free $x $stubs_x 2.0] && [free $x $trunks_x 2.0]} {
             break
         }
     }
-    lappend trunks_x $x
-    if {$net in $sensitive} {
-        lappend trunks_x [expr {$x - 1.0}] [expr {$x + 1.0}]
+    lappend trunks_x $x [expr {$x - 1.0}] [expr {$x + 1.0}]
+    set trunk($net) $x
+}
+set guarded_span {}
+foreach net $quiet_trunked {
+    lassign [trunk_span $net] low high
+    foreach place [list $trunk($net) [expr {$trunk($net) - 1.0}] [expr {$trunk($net) + 1.0}]] {
+        lappend guarded_span [list $place $low $high]
     }
+}
+
+# Twin trunks, in places that mirror each other about the middle, clear of
+# other nets' stubs
+foreach net $twin_trunked {
+    if {[info exists trunk($net)]} {
+        continue
+    }
+    if {$twin($net) ni $trunked} {
+        error "$net has a trunk and its twin $twin($net) has none"
+    }
+    set xs [lsort -real [concat {*}[lmap group $tracks($net) {set reach($group,$net)}]]]
+    set target [lindex $xs [expr {[llength $xs] / 2}]]
+    lassign [trunk_span $net] low high
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {round($target) + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
+        set image [expr {$mirror - $x}]
+        set others [lmap wire $wires_span {expr {[lindex $wire 3] in [list $net $twin($net)] ? [continue] : [lindex $wire 3]}}]
+        if {abs($image - $x) >= 4.0
+                && [free_over $x $low $high $stubs_span 2.0] && [free_over $x $low $high $guarded_span 2.0]
+                && [free_over $image $low $high $stubs_span 2.0] && [free_over $image $low $high $guarded_span 2.0]
+                && [clear_of_wires $x $low $high $others] && [clear_of_wires $image $low $high $others]} {
+            break
+        }
+    }
+    if {$step == 400} {
+        error "no mirrored places for the trunks of $net and $twin($net)"
+    }
+    foreach place [list $x $image] {
+        foreach line [list $place [expr {$place - 1.0}] [expr {$place + 1.0}]] {
+            lappend guarded_span [list $line $low $high]
+        }
+    }
+    set trunk($net) $x
+    set trunk($twin($net)) $image
+}
+
+# Extents of the quiet and twin tracks. Twins whose pins lie side by side
+# share one extent. Twins on opposite sides take mirror images instead, each
+# covering its own pins and the mirror image of its twin's, whichever is
+# shorter.
+foreach net [array names tracks] {
+    foreach group $tracks($net) {
+        set xs $reach($group,$net)
+        if {[info exists trunk($net)]} {
+            lappend xs $trunk($net)
+        }
+        set bounds($group,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+}
+foreach net [array names tracks] {
+    foreach group $tracks($net) {
+        lassign $bounds($group,$net) low high
+        if {[info exists twin($net)]} {
+            if {![info exists bounds($group,$twin($net))]} {
+                error "$net has a track in $group and its twin $twin($net) has none"
+            }
+            lassign $bounds($group,$twin($net)) other_low other_high
+            set shared [list [expr {min($low, $other_low)}] [expr {max($high, $other_high)}]]
+            set imaged [list [expr {min($low, $mirror - $other_high)}] [expr {max($high, $mirror - $other_low)}]]
+            set mirrored($group,$net) [expr {[lindex $imaged 1] - [lindex $imaged 0] < [lindex $shared 1] - [lindex $shared 0]}]
+            set extent($group,$net) [expr {$mirrored($group,$net) ? $imaged : $shared}]
+        } elseif {$net in $sensitive} {
+            set extent($group,$net) [list $low $high]
+        }
+    }
+}
+
+# Whether a trunk at x from low to high crosses as many tracks of each
+# positive net as of its twin, with no track ending within a pitch of it.
+# Mirrored twins it must pass 2 um clear of, because the fringe of a
+# crossing depends on where along each track it lies.
+set pairs [concat $twins $sensitive]
+proc balanced {x low high} {
+    foreach {positive negative} $::pairs {
+        set count 0
+        foreach net [list $positive $negative] step {1 -1} {
+            if {![info exists ::tracks($net)]} {
+                continue
+            }
+            foreach group $::tracks($net) {
+                set y $::track($group,$net)
+                if {$y <= $low || $y >= $high} {
+                    continue
+                }
+                lassign $::extent($group,$net) left right
+                if {[info exists ::mirrored($group,$net)] && $::mirrored($group,$net)
+                        && $x > $left - 2.0 && $x < $right + 2.0} {
+                    return 0
+                }
+                if {abs($x - $left) < $::track_pitch || abs($x - $right) < $::track_pitch} {
+                    return 0
+                }
+                if {$x > $left && $x < $right} {
+                    incr count $step
+                }
+            }
+        }
+        if {$count} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Trunks of the rest, each where it crosses both nets of every pair or
+# neither, clear of their stubs
+set rest_span {}
+foreach net $rest_trunked {
+    set xs [lsort -real [concat {*}[lmap group $tracks($net) {set reach($group,$net)}]]]
+    set target [lindex $xs [expr {[llength $xs] / 2}]]
+    set ys [lsort -real [lmap group $tracks($net) {set track($group,$net)}]]
+    lassign [trunk_span $net] low high
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {round($target) + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
+        if {[free_over $x $low $high $stubs_span 1.0] && [free_over $x $low $high $guarded_span 2.0]
+                && [free_over $x $low $high $rest_span 1.0] && [balanced $x [lindex $ys 0] [lindex $ys end]]
+                && [clear_of_wires $x $low $high $pairs]} {
+            break
+        }
+    }
+    if {$step == 400} {
+        error "no balanced place for the trunk of $net"
+    }
+    lappend rest_span [list $x $low $high]
     set trunk($net) $x
 }
 if {![info exists trunk(AVSS)]} {
     error "AVSS has no trunk to tie the shield tracks to"
 }
 
+# Extents of the rest, mirrored about the middle
+foreach net [array names tracks] {
+    if {$net in $sensitive || [info exists twin($net)]} {
+        continue
+    }
+    foreach group $tracks($net) {
+        set xs $reach($group,$net)
+        if {[info exists trunk($net)]} {
+            lappend xs $trunk($net)
+        }
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        set extent($group,$net) [list [expr {min($low, $mirror - $high)}] [expr {max($high, $mirror - $low)}]]
+    }
+}
+
 # Draw stubs, tracks and trunks. A Metal4 stub from the array that would
 # cross another net's quiet track hops over the quiet block on Metal5, above
 # a Metal4 patch on AVSS, and comes back to Metal4 at its own track or at the
-# free slot.
+# free slot. A device stub of the DAC logic runs on to the farther track of
+# its pair, so that both sides' stubs run equally far beside their twins'.
 foreach pin $pins {
     lassign $pin net group layer x y
     set end $track($group,$net)
     set sign [expr {$end > $y ? 1 : -1}]
+    set far $end
+    set partner [string map {POS NEG NEG POS} $net]
+    if {$partner ne $net && ![info exists twin($net)] && [info exists track($group,$partner)]
+            && abs($track($group,$partner) - $y) > abs($end - $y)} {
+        set far $track($group,$partner)
+    }
     if {$layer eq "metal4" && $net ne "AVSS" && [info exists spare($group)] && $position($group,$net) > 1} {
         set over [expr {$first($group) - $sign * $track_pitch}]
         set land [expr {$net in $sensitive ? $end : $spare($group)}]
@@ -623,37 +871,76 @@ foreach pin $pins {
         via 3 $x $first($group)
         lappend bridged($group) $x
         set y $land
+        set far $end
         if {$land == $end} {
             rect metal4 [expr {$x - 0.1}] [expr {$end + $sign * 0.6}] [expr {$x + 0.1}] $end
         }
     }
     if {$layer eq "metal2"} {
-        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end + $sign * 0.15}]
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$far + $sign * 0.15}]
         via 2 $x $end
     } else {
-        rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$end + $sign * 0.15}]
+        rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$far + $sign * 0.15}]
         via 3 $x $end
     }
 }
+set grounds {}
 foreach net [array names tracks] {
     foreach group $tracks($net) {
-        set xs $reach($group,$net)
         if {[info exists trunk($net)]} {
-            lappend xs $trunk($net)
             via 3 $trunk($net) $track($group,$net)
         }
-        set xs [lsort -real $xs]
+        lassign $extent($group,$net) low high
         set y $track($group,$net)
-        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+        rect metal3 [expr {$low - 0.3}] [expr {$y - 0.15}] [expr {$high + 0.3}] [expr {$y + 0.15}]
+        if {$net eq "AVSS"} {
+            lappend grounds [list $y [expr {$low - 0.15}] [expr {$high + 0.15}]]
+        }
     }
     if {[info exists trunk($net)]} {
         set ys [lmap group $tracks($net) {set track($group,$net)}]
+        if {[info exists twin($net)]} {
+            lappend ys {*}[lmap group $tracks($twin($net)) {set track($group,$twin($net))}]
+        }
         if {$net eq "AVSS"} {
             lappend ys {*}[lmap shield $shields {lindex $shield 1}]
         }
         set ys [lsort -real $ys]
         rect metal4 [expr {$trunk($net) - 0.2}] [lindex $ys 0] [expr {$trunk($net) + 0.2}] [lindex $ys end]
+        set trunk_ys($net) [list [lindex $ys 0] [lindex $ys end]]
     }
+}
+
+# Shield every trunk from the device stubs of the rows that it crosses with a
+# Metal3 strip on AVSS, so that a clock trunk over the input pair or the
+# cascodes couples to neither side. The strips of a row are joined by a bar
+# along its upper edge, which the AVSS trunk ties down.
+# Strips closer than the Metal3 spacing are merged.
+foreach span $row_spans {
+    lassign $span bottom top
+    set strips {}
+    foreach net [array names trunk_ys] {
+        lassign $trunk_ys($net) low high
+        if {$low < $bottom && $high > $top} {
+            set half 1.2
+            lappend strips [list [expr {$trunk($net) - $half}] [expr {$trunk($net) + $half}]]
+        }
+    }
+    if {![info exists trunk_ys(AVSS)] || [lindex $trunk_ys(AVSS) 0] >= $bottom || [lindex $trunk_ys(AVSS) 1] <= $top} {
+        error "the AVSS trunk does not cross the row between $bottom and $top"
+    }
+    set strips [lsort -real -index 0 $strips]
+    set reached [lindex $strips 0 0]
+    foreach strip $strips {
+        lassign $strip left_edge right_edge
+        if {$left_edge - $reached < 0.3} {
+            set left_edge [expr {min($left_edge, $reached)}]
+        }
+        rect metal3 $left_edge [expr {$bottom - 0.5}] $right_edge [expr {$top + 0.5}]
+        set reached [expr {max($reached, $right_edge)}]
+    }
+    rect metal3 [lindex $strips 0 0] [expr {$top + 0.1}] $reached [expr {$top + 0.5}]
+    via 3 $trunk(AVSS) [expr {$top + 0.3}]
 }
 
 # Run each shield track along its quiet neighbours, past their trunks'
@@ -665,17 +952,27 @@ foreach shield $shields {
         lappend xs {*}$bridged($group)
     }
     foreach net [list $before $after] {
-        if {$net ni $sensitive} {
-            continue
+        if {$net in $sensitive} {
+            lappend xs {*}$reach($group,$net)
+            if {[info exists trunk($net)]} {
+                lappend xs [expr {$trunk($net) - 1.3}] [expr {$trunk($net) + 1.3}]
+            }
         }
-        lappend xs {*}$reach($group,$net)
-        if {[info exists trunk($net)]} {
-            lappend xs [expr {$trunk($net) - 1.3}] [expr {$trunk($net) + 1.3}]
+    }
+    if {$before ni $sensitive && $after ni $sensitive} {
+        foreach net $members($group) {
+            if {$net ni $sensitive} {
+                lappend xs {*}$extent($group,$net)
+                if {[info exists twin($net)] && [info exists trunk($net)]} {
+                    lappend xs [expr {$trunk($net) - 1.3}] [expr {$trunk($net) + 1.3}]
+                }
+            }
         }
     }
     set xs [lsort -real $xs]
     rect metal3 [expr {[lindex $xs 0] - 1.0}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 1.0}] [expr {$y + 0.15}]
     via 3 $trunk(AVSS) $y
+    lappend grounds [list $y [expr {[lindex $xs 0] - 0.85}] [expr {[lindex $xs end] + 0.85}]]
 }
 
 # Line each quiet trunk with AVSS on both sides, from the shield track below
@@ -693,6 +990,44 @@ foreach net $sensitive {
         rect metal4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
         via 3 $x $low
         via 3 $x $high
+    }
+    foreach span $row_spans {
+        lassign $span bottom top
+        if {$bottom > $low && $top < $high} {
+            set x $trunk($net)
+            rect metal3 [expr {$x - 1.2}] [expr {$bottom - 0.5}] [expr {$x + 1.2}] [expr {$top + 0.5}]
+            foreach side {-1 1} {
+                via 3 [expr {$x + $side * 1.0}] [expr {$bottom - 0.3}]
+                via 3 [expr {$x + $side * 1.0}] [expr {$top + 0.3}]
+            }
+        }
+    }
+}
+
+# Line each twin's trunk with AVSS too, tied to every shield or AVSS track
+# that the lines cross, with a Metal3 strip on AVSS under it across each row
+foreach net [lsort [array names trunk]] {
+    if {![info exists twin($net)]} {
+        continue
+    }
+    set ys [lsort -real [concat [lmap group $tracks($net) {set track($group,$net)}] \
+        [lmap group $tracks($twin($net)) {set track($group,$twin($net))}]]]
+    set low [expr {[lindex $ys 0] - $track_pitch}]
+    set high [expr {[lindex $ys end] + $track_pitch}]
+    foreach side {-1 1} {
+        set x [expr {$trunk($net) + $side * 1.0}]
+        rect metal4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        set ties 0
+        foreach ground $grounds {
+            lassign $ground y left right
+            if {$y >= $low && $y <= $high && $x >= $left && $x <= $right} {
+                via 3 $x $y
+                incr ties
+            }
+        }
+        if {!$ties} {
+            error "the shield line beside the trunk of $net crosses no AVSS track"
+        }
     }
     foreach span $row_spans {
         lassign $span bottom top
