@@ -256,36 +256,46 @@ Integrator one layout
 
 Magic draws the layout in batch from ``layout/integrator1.tcl`` when you run ``make`` or ``make layout``, and writes ``build/layout/integrator1.gds``. Every device comes from the kit's generators: sg13_hv_nmos and sg13_hv_pmos, each in its own guard ring, and cap_cmim units of 12.9 x 12.9 um.
 
-The capacitor array takes the top of the cell. It holds Cs1 and Ci1 of both sides, 40 units in five rows of eight on a pitch of 17.5 um, inside a ring of 30 dummy units whose plates are joined and tied to AVSS, so that LVS drops them. The pattern is common-centroid by columns. Ci1 of each side fills an outer column and half of the next, and Cs1 of both sides shares the two middle columns, so a column holds at most three groups. A TopMetal1 grid on AVSS fills every gap between units, 1.68 um from the plates. Top plates are joined on TopMetal2 paths that pass only over units of their own group and over the dummies. The units that other groups enclose (the centre unit of each half of the positive side's Ci1, the middle pair of the negative side's Ci1, and Cs1 of both sides) take their top plates from a corner to an island at a gap crossing, down through stacked TopVia2 and TopVia1 to a Metal5 tunnel that runs down the gap between two Metal5 shields on AVSS. Every TopMetal2 shape keeps more than 8 um from another net's, because Magic couples sidewalls up to that distance. Bottom plates run on one Metal4 strap for each group in each column, placed near the tunnels and stubs of their own side. Three transistor rows follow. The first holds the sampling, DAC and reset switches of both sides with the input chopper between them, NMOS on the left and PMOS on the right. The second holds the input pair in its own well (tied to TAIL) in the middle, with the PMOS sources, cascodes, bias, output chopper, CMFB switches and DAC gate logic on either side. The third holds the NMOS sinks and cascodes, the bias diodes and the NMOS halves of the chopper, CMFB switches and logic. Cc, Cr and the three decoupling units form the bottom row.
+The capacitor array takes the top of the cell. It holds Cs1 and Ci1 of both sides, 40 units in five rows of eight on a pitch of 17.5 um, inside a ring of 30 dummy units whose plates are joined and tied to AVSS, so that LVS drops them. The pattern is common-centroid by columns. Ci1 of each side fills an outer column and half of the next, and Cs1 of both sides shares the two middle columns, so a column holds at most three groups. A TopMetal1 grid on AVSS fills every gap between units, 1.68 um from the plates. Top plates are joined on TopMetal2 paths that pass only over units of their own group and over the dummies. The units that other groups enclose (the centre unit of each half of the positive side's Ci1, the middle pair of the negative side's Ci1, and Cs1 of both sides) take their top plates from a corner to an island at a gap crossing, down through stacked TopVia2 and TopVia1 to a Metal5 tunnel that runs down the gap between two Metal5 shields on AVSS. Every TopMetal2 shape keeps more than 8 um from another net's, because Magic couples sidewalls up to that distance. Bottom plates run on one Metal4 strap for each group in each column, placed near the tunnels and stubs of their own side. Three transistor rows follow. The first holds the sampling, DAC and reset switches of both sides with the input chopper between them, NMOS on the left and PMOS on the right. The second holds the input pair in its own well (tied to TAIL) in the middle, with the PMOS sources, cascodes, bias, output chopper, CMFB switches and DAC gate logic on either side. The third holds the NMOS sinks and cascodes, the bias diodes and the NMOS halves of the chopper, CMFB switches and logic. Cc, Cr and the three decoupling units form the bottom row, where the negative side's units are the mirror image of the positive side's.
 
-The matched pairs are split into units in one row: M1/M2 as eight two-finger units in the order ABBAABBA, M3/M4 as four three-finger units ABBA, M7/M8 as single fingers ABBA, and M5/M6 and M9/M10 as single fingers ABABAB. The switches of each chopper sit in mirrored order on the two sides of the devices they serve, so both states see the same wiring. Every terminal leaves its device on a Metal2 stub to a Metal3 track of its net, in the channel above the row (drains, sources and guard rings) or below it (gates). Devices sit at the top of their row, which keeps drain and source stubs short. A net with tracks in several channels has one vertical Metal4 trunk. The quiet nets (VGP, VGN, GP, GN, TOPP, TOPN, COREA and COREB) take the tracks nearest their row, each between two shield tracks on AVSS, and their trunks run between two Metal4 shield lines, over a Metal3 strip on AVSS where they cross a row. The trunk of each negative-side quiet net takes the free place nearest its positive twin. GN's runs 4 um from GP's, so that both cross the same clock tracks, while the array's stubs push VGN, TOPN and COREB 9 to 18 um from theirs. A bottom-plate stub from the array that would cross a quiet track hops over the quiet block on Metal5, above a Metal4 patch on AVSS. The other nets follow, the positive side's at one edge and the negative side's at the other. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names.
+The matched pairs are split into units in one row: M1/M2 as eight two-finger units in the order ABBAABBA, M3/M4 as four three-finger units ABBA, M7/M8 as single fingers ABBA, and M5/M6 and M9/M10 as single fingers ABABAB. The switches of each chopper sit in mirrored order on the two sides of the devices they serve, so both states see the same wiring. Each row is centred on the cell's middle, and the negative side's switches and DAC logic are the mirror image of the positive side's, with drain and source exchanged where the mirror needs it. Every terminal leaves its device on a Metal2 stub to a Metal3 track of its net, in the channel above the row (drains, sources and guard rings) or below it (gates). Devices sit at the top of their row, which keeps drain and source stubs short. A net with tracks in several channels has one vertical Metal4 trunk. The quiet nets (VGP, VGN, GP, GN, TOPP, TOPN, COREA and COREB) take the tracks nearest their row, each between two shield tracks on AVSS, and their trunks run between two Metal4 shield lines, over a Metal3 strip on AVSS where they cross a row. The trunk of each negative-side quiet net takes the free place nearest its positive twin. GN's runs 4 um from GP's, so that both cross the same clock tracks, while the array's stubs push VGN, TOPN and COREB 9 to 18 um from theirs. A bottom-plate stub from the array that would cross a quiet track hops over the quiet block on Metal5, above a Metal4 patch on AVSS.
 
-The drawn configuration is ``signoff/integrator1.toml``. Its run of commit 04a265c (``signoff run signoff/integrator1.toml -j 2``) gave SIGNOFF PASS:
+The clock, DAC logic and bias nets come next in each channel, with the DAC logic nets of the two sides in adjacent pairs, and the twins of the amplifier's halves (OUTP and OUTN, BOTP and BOTN, INP and INN, FOLDA and FOLDB, SRCA and SRCB, CR_POS_OUT and CR_NEG_OUT, CR_POS_CTRL and CR_NEG_CTRL) take the tracks farthest from the row, the positive twins and then the negative ones, each group between two AVSS tracks. No clock or logic stub therefore crosses a twin's track. Twins on opposite sides of the cell have tracks that are mirror images about the middle, and twins whose devices are interleaved share one extent. The other nets' tracks are symmetric about the middle. The twins' trunks mirror each other, run between two Metal4 shield lines on AVSS and keep 1.5 um from other nets' Metal2 stubs. Every other trunk crosses both tracks of each pair or neither, passes at least 2 um from mirrored twins' tracks and keeps clear of the twins' and quiet nets' stubs. Every trunk crosses a row over a Metal3 strip on AVSS. A DAC logic stub runs on to the farther track of its pair, so that both sides' stubs run equally far beside their neighbours. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names.
+
+The drawn configuration is ``signoff/integrator1.toml``. Its runs (``signoff run signoff/integrator1.toml -j 2``) of commit 04a265c and of commit b160b0f, which balances the clock lines between the halves (see below), both gave SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Result
+     - Commit 04a265c
+     - Commit b160b0f
    * - DRC, the kit's KLayout deck with its maximal rule set
+     - no violation
      - no violation
    * - LVS
      - 128 devices and 27 ports match
+     - 128 devices and 27 ports match
    * - int1_pm_dm, extracted, 3 corners, 2 modes, 3 temperatures, worse chopper state
      - 90.3 to 100.4 degrees, worst at ss_cold in mode 1 at 85 C (limit 55)
+     - 89.7 to 98.9 degrees, worst at ss_cold in mode 1 at 85 C (limit 55)
    * - fault unit_moved
      - caught by LVS (the moved unit is left with both plates unconnected: 59 nets in the layout against 57)
+     - caught by LVS, the same way
    * - fault output_chopper_swapped
+     - caught by int1_pm_dm (0 degrees at all 18 points)
      - caught by int1_pm_dm (0 degrees at all 18 points)
    * - wiring, extracted
      - 2,303 fF
+     - 3,549 fF
    * - area
      - 54,230 um2 (176.1 x 308.0 um)
+     - 57,434 um2 (181.5 x 316.4 um)
 
-The run took 3 minutes 31 s on 2 cores, 154 s of it for the two faults.
+The run of commit 04a265c took 3 minutes 31 s on 2 cores, 154 s of it for the two faults, and the run of commit b160b0f took 4 minutes 38 s, 170 s of it for the faults. The sections that follow up to the note on the clock lines give the figures of commit 04a265c.
 
 Extraction against the schematic
-   The extracted netlist (``signoff extract``, same commit) has one device for each finger and the wiring as capacitors only:
+   The extracted netlist (``signoff extract`` on commit 04a265c) has one device for each finger and the wiring as capacitors only:
 
    .. list-table::
       :header-rows: 1
@@ -462,3 +472,263 @@ Measuring couplings in pieces
 
 Isolated grid pieces
    Two islands at neighbouring gap crossings leave the grid segment between them with no connection to AVSS, and Magic extracts it as an unnamed net while LVS still matches. The islands are placed so that no two share a segment.
+
+Clock lines that reached one output
+   Since integrator one's extracted layout takes part in the modulator's benches, the offset bench on commit 86b5924 (``signoff sim signoff/modulator.toml int1_offset --corner tt --samples 2 --at mode=0 -j 2``, whose layout is that of commit 04a265c) gave +3,206.8 and +3,146.5 uV, far outside the specification's +/-250 uV. Each rise of P1 kicked v1 differentially (by 18 to 23 mV in the 36-cycle copy of the deck described below), and the chopper flips about 2 ns after P1 rises, while the OTA is still recovering. The virtual grounds therefore differed when the chopper's switches carried their gates' charge across, and that charge piled up with the sign of the chopper state.
+
+   The extraction of commit 86b5924 (``signoff extract signoff/integrator1.toml integrator1``) put 6.87 fF between P1 and OUTP and 0.02 fF between P1 and OUTN, because the trunk of P1 ran 1 um from that of OUTP for about 80 um. The trunks of the other nets were also packed at a pitch of 1 um wherever their pins put them. In each channel the positive side's tracks lay between the quiet block and the clock tracks, and the negative side's beyond them, so a clock stub crossed the tracks of the positive side only. The two sides' DAC logic was not drawn as mirror images either. Smaller imbalances of this kind followed, up to 0.94 fF between the couplings of P2DB to FOLDB and to FOLDA and 1.65 fF between those of NEG_REFN to CR_NEG_OUT and to CR_POS_OUT.
+
+   The routing now keeps the two halves in balance, as the floorplan above describes. Twins of the amplifier's halves lie farthest from the row, between AVSS tracks, with mirrored or shared extents and mirrored trunks lined with AVSS. Every other trunk crosses both twins of a pair or neither and keeps clear of their stubs, and every trunk crosses a row over an AVSS strip. The negative side's DAC logic and single capacitors were redrawn as the mirror image of the positive side's, with drain and source exchanged on six logic devices, which LVS accepts. No device and no schematic changed. The couplings below (fF) come from ``signoff extract`` on commits 86b5924 and b160b0f. The last two columns give each line's largest difference between a positive net and its twin over OUTP/OUTN, COREA/COREB, FOLDA/FOLDB, SRCA/SRCB, CR_POS_OUT/CR_NEG_OUT, CR_POS_CTRL/CR_NEG_CTRL, TOPP/TOPN, BOTP/BOTN, GP/GN and VGP/VGN, and name the positive net.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Line
+        - OUTP / OUTN, before
+        - after
+        - GP / GN, before
+        - after
+        - VGP / VGN, before
+        - after
+        - largest difference, before
+        - after
+      * - P1
+        - 6.87 / 0.02
+        - 0.07 / 0.07
+        - 0.048 / 0.045
+        - 0.031 / 0.031
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 6.853 (OUTP)
+        - 0.000 (CR_POS_OUT)
+      * - P1B
+        - 0.00 / 0.02
+        - 0.00 / 0.00
+        - 0.000 / 0.000
+        - 0.031 / 0.031
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.017 (OUTP)
+        - 0.000 (GP)
+      * - P1D
+        - 0.34 / 0.17
+        - 0.19 / 0.19
+        - 0.017 / 0.041
+        - 0.048 / 0.034
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.167 (OUTP)
+        - 0.014 (GP)
+      * - P1DB
+        - 0.21 / 0.28
+        - 0.24 / 0.24
+        - 0.000 / 0.000
+        - 0.031 / 0.031
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.172 (CR_POS_OUT)
+        - 0.001 (FOLDA)
+      * - P2
+        - 0.11 / 0.00
+        - 0.07 / 0.07
+        - 0.061 / 0.045
+        - 0.040 / 0.031
+        - 0.076 / 0.076
+        - 0.076 / 0.076
+        - 0.110 (OUTP)
+        - 0.009 (GP)
+      * - P2B
+        - 0.00 / 0.00
+        - 0.00 / 0.00
+        - 0.000 / 0.000
+        - 0.031 / 0.031
+        - 0.074 / 0.074
+        - 0.074 / 0.074
+        - 0.000 (VGP)
+        - 0.000 (VGP)
+      * - P2D
+        - 0.07 / 0.15
+        - 0.07 / 0.07
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.074 (OUTP)
+        - 0.002 (CR_POS_OUT)
+      * - P2DB
+        - 0.14 / 0.65
+        - 0.10 / 0.10
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.943 (FOLDA)
+        - 0.013 (SRCA)
+      * - CHA
+        - 0.13 / 0.13
+        - 0.20 / 0.20
+        - 0.096 / 0.076
+        - 0.107 / 0.107
+        - 0.077 / 0.077
+        - 0.077 / 0.077
+        - 0.076 (FOLDA)
+        - 0.001 (FOLDA)
+      * - CHAB
+        - 0.30 / 0.23
+        - 0.25 / 0.26
+        - 0.076 / 0.076
+        - 0.107 / 0.107
+        - 0.075 / 0.075
+        - 0.075 / 0.075
+        - 0.063 (OUTP)
+        - 0.022 (COREA)
+      * - CHB
+        - 0.12 / 0.12
+        - 0.19 / 0.19
+        - 0.076 / 0.076
+        - 0.107 / 0.107
+        - 0.076 / 0.076
+        - 0.076 / 0.076
+        - 0.109 (FOLDA)
+        - 0.004 (FOLDA)
+      * - CHBB
+        - 0.19 / 0.23
+        - 0.24 / 0.24
+        - 0.075 / 0.076
+        - 0.106 / 0.107
+        - 0.074 / 0.074
+        - 0.074 / 0.074
+        - 0.041 (CR_POS_OUT)
+        - 0.011 (SRCA)
+      * - RST
+        - 0.10 / 0.10
+        - 0.10 / 0.10
+        - 0.000 / 0.012
+        - 0.032 / 0.041
+        - 0.101 / 0.101
+        - 0.101 / 0.101
+        - 0.076 (SRCA)
+        - 0.009 (GP)
+      * - RSTB
+        - 0.10 / 0.10
+        - 0.10 / 0.10
+        - 0.000 / 0.000
+        - 0.031 / 0.031
+        - 0.097 / 0.097
+        - 0.097 / 0.097
+        - 0.000 (VGP)
+        - 0.001 (FOLDA)
+      * - D
+        - 0.07 / 0.00
+        - 0.07 / 0.06
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.073 (OUTP)
+        - 0.049 (CR_POS_OUT)
+      * - DB
+        - 0.00 / 0.00
+        - 0.07 / 0.07
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.061 (CR_POS_OUT)
+        - 0.050 (CR_POS_OUT)
+      * - POS_REFN
+        - 0.08 / 0.00
+        - 0.25 / 0.23
+        - 0.000 / 0.000
+        - 0.062 / 0.062
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.075 (OUTP)
+        - 0.016 (CR_POS_OUT)
+      * - NEG_REFN
+        - 0.00 / 0.28
+        - 0.23 / 0.21
+        - 0.048 / 0.058
+        - 0.062 / 0.066
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 1.649 (CR_POS_OUT)
+        - 0.034 (COREA)
+      * - POS_REFP_B
+        - 0.05 / 0.00
+        - 0.23 / 0.21
+        - 0.044 / 0.044
+        - 0.062 / 0.062
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.055 (OUTP)
+        - 0.017 (OUTP)
+      * - NEG_REFP_B
+        - 0.00 / 0.05
+        - 0.23 / 0.21
+        - 0.000 / 0.000
+        - 0.062 / 0.062
+        - 0.000 / 0.000
+        - 0.000 / 0.000
+        - 0.055 (OUTP)
+        - 0.031 (CR_POS_OUT)
+
+   For the four DAC gate nets the table leaves out BOTP/BOTN, whose couplings are not balanced and cannot be while the devices stay as drawn. POS_REFP_B couples 0.637 fF to BOTP and none to BOTN, and POS_REFN 0.234 fF to BOTP and 0.005 fF to BOTN, with the mirror image on the negative side (NEG_REFP_B and NEG_REFN to BOTN). These are the gate-to-drain couplings inside the 30 um PMOS and the 8 um NMOS of each side's DAC switch, for which Magic gives 0.630 fF and 0.221 fF on a lone generated device of each kind. Each side's gate couples equally to its own bottom plate, and the D pattern of the offset bench (+ - - +) cancels their charge over 128 cycles. Every other pair differs by at most 0.057 fF for a clock, DAC or logic line (NOR_NEG_MID to CR_POS_OUT and CR_NEG_OUT), 0.050 fF for D and DB, and 0.014 fF for GP/GN and VGP/VGN (P1D to GP and GN). CMFB and CMREF, which no clock drives, differ by at most 0.045 fF.
+
+   A trunk right above another net's Metal2 stub couples to it along the stub's whole length, which the shield lines do not stop. On the working tree before commit b160b0f, whose trunks still ran over stubs, a 36-cycle copy of the offset deck without mismatch gave +47 uV, and +15 uV once every trunk kept 1.5 um clear. The same copy gave -4 uV on the schematic and +3,134 uV on commit 86b5924. Clock couplings of 0.02 fF to one output therefore still matter at this level.
+
+   The offset bench above gave these figures (uV):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Sample 1
+        - Sample 2
+        - Time on 2 cores
+      * - commit 86b5924, extracted layout
+        - +3,206.8
+        - +3,146.5
+        - 9 minutes 46 s
+      * - commit b160b0f, extracted layout
+        - +43.0
+        - +66.3
+        - 9 minutes 19 s
+      * - commit b160b0f, schematic (``--schematic``)
+        - +7.6
+        - +40.5
+        - 7 minutes 7 s
+
+   The row is met in both samples. The layout still adds +35 and +26 uV to the schematic's figures, whose source was not traced, so the stretch row (+/-50 uV) is missed in sample 2.
+
+   The step bench (``signoff sim signoff/modulator.toml int1_step --corner tt -j 2``) gave these figures over both modes and -40, 27 and 85 C, and every row met:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Commit 86b5924
+        - Commit b160b0f
+      * - step_a_v
+        - 0.50006 to 0.50009 V
+        - 0.49998 to 0.50001 V
+      * - step_b_v
+        - -0.49980 to -0.49978 V
+        - -0.49984 to -0.49982 V
+      * - largest difference of the two states' magnitudes
+        - 0.30 mV (0.06 %)
+        - 0.18 mV (0.04 %)
+      * - int1_settle_fast, mode 1 (limit 200 ns)
+        - 77.0 to 93.9 ns
+        - 78.8 to 97.0 ns
+      * - int1_settle_slow, mode 0 (limit 400 ns)
+        - 127.8 to 149.9 ns
+        - 130.0 to 152.3 ns
+      * - int1_chopper_break (limit 0 ns)
+        - 2.35 ns at least
+        - 2.20 ns at least
+      * - run time on 2 cores
+        - 2 minutes 13 s
+        - 2 minutes 44 s
+
+   The balance costs wiring. Tracks of mirrored twins and of the clock lines now reach across the cell, and most trunks of the clock and logic lines lie beyond the rows at the cell's edges. The wiring rose from 2,303 to 3,549 fF, on OUTP from 203 to 259 fF, on OUTN from 243 to 295 fF, on FOLDA from 58 to 102 fF and on FOLDB from 77 to 107 fF. The area grew from 54,230 to 57,434 um2, and int1_pm_dm moved from 90.3 to 89.7 degrees at its worst point.

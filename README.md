@@ -13,7 +13,7 @@ alphachop is hard IP for a pressure-sensor chip in IHP SG13G2: a fully different
 
 The OTA of integrator one is chopped at its inputs and at its core outputs, so its offset and flicker noise move to fs/2, where the loop and the decimator remove them. The sinc3 decimator and the real-number model are not built yet (see the open items below).
 
-Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 176.1 x 308.0 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
+Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 181.5 x 316.4 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
 
 ![Integrator one layout](doc/integrator1_layout.png)
 
@@ -33,7 +33,7 @@ All figures below but the last row come from the schematic (the netlists that `m
 | int1_offset (6 samples a corner and mode) | +/-250 uV | -10.9 to +46.0 uV at tt, -7.2 to +31.7 uV at ss_cold, -25.7 to +64.5 uV at ff_hot, over the 34 of 36 runs that ended; two ss_cold runs stopped in the supply ramp, so the row stays open | clean-clone CI run of commit fcb9f1c |
 | startup | 16 cycles | 4 or 5 cycles in eight of twelve runs; 40 cycles (the whole window) at ff_hot in mode 0 at 85 C and in mode 1 at -40 C, where integrator one's output common mode sits 20.5 and 21.1 mV above VCM against the bench's 20 mV; two runs stopped in the supply ramp; the row stays open | clean-clone CI run of commit fcb9f1c |
 | largest abs(Vgs), abs(Vds) | none (printed) | 3.83 V (startup bench) and 3.96 V (int1_step bench), both at ff_hot, 3.6 V | clean-clone CI run of commit fcb9f1c |
-| int1_pm_dm, extracted (signoff/integrator1.toml) | 55 degrees | 90.3 degrees at the worst point, ss_cold mode 1 at 85 C, in the worse chopper state; DRC clean, LVS matched (met) | `signoff run signoff/integrator1.toml -j 2` on commit 04a265c |
+| int1_pm_dm, extracted (signoff/integrator1.toml) | 55 degrees | 89.7 degrees at the worst point, ss_cold mode 1 at 85 C, in the worse chopper state; DRC clean, LVS matched (met) | `signoff run signoff/integrator1.toml -j 2` on commit b160b0f |
 
 The model, agreement, dynamic-range and decimator rows are not built yet. The stretch rows (offset within 50 uV, peak SNDR of 86 dB) gate nothing: the offset samples above reach 64.5 uV at ff_hot, and the model does not exist yet.
 
