@@ -2,7 +2,10 @@ Phase generator alone, with the switch gates of the whole modulator as its load
 .param vdd=3.3 mode=0
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=1u
+* the clock starts once the supply is up, and every later event counts from its start
+.param t0={ramp+10n}
 .csparam per_s={per}
+.csparam ramp_s={ramp}
 .csparam vdd_s={vdd}
 
 * supply rises from 0 V over 1 us with reset held
@@ -11,11 +14,11 @@ vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 * clock, chopper enable and reset through 200 Ohm with 2 ns edges.
 * CHOP falls in p1 of cycle 10 and rises in p1 of cycle 14.
 * The second reset rises in p2 of cycle 18 and falls in p2 of cycle 20, so its release must wait for the next falling clock edge.
-vclk clk_s 0 pulse(0 {vdd} 10n 2n 2n {per/2-2n} {per})
+vclk clk_s 0 pulse(0 {vdd} {t0} 2n 2n {per/2-2n} {per})
 rclk clk_s clk 200
-vchop chop_s 0 pwl(0 0 {ramp} {vdd} {10.3*per} {vdd} {10.3*per+2n} 0 {14.3*per} 0 {14.3*per+2n} {vdd})
+vchop chop_s 0 pwl(0 0 {ramp} {vdd} {t0+10.3*per} {vdd} {t0+10.3*per+2n} 0 {t0+14.3*per} 0 {t0+14.3*per+2n} {vdd})
 rchop chop_s chop 200
-vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0 {18.6*per} 0 {18.6*per+2n} {vdd} {20.8*per} {vdd} {20.8*per+2n} 0)
+vrst rst_s 0 pwl(0 0 {ramp} {vdd} {t0+4.25*per} {vdd} {t0+4.25*per+2n} 0 {t0+18.6*per} 0 {t0+18.6*per+2n} {vdd} {t0+20.8*per} {vdd} {t0+20.8*per+2n} 0)
 rrst rst_s rst 200
 
 xdut avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
@@ -75,7 +78,7 @@ cwrstsb rstsb 0 50f
 
 .control
 set num_threads=1
-let stop = 28 * per_s
+let stop = ramp_s + 28 * per_s
 tran 10n $&stop
 set wr_singlescale
 set wr_vecnames
