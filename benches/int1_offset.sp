@@ -1,4 +1,8 @@
 Integrator one offset, drift over 128 cycles with the input shorted and the reference held off
+* This bench alone loosens the step control further than the configuration's options: its 36 runs hold most
+* of the sign-off's time, and at tt reltol 5e-4 with trtol 14 moved its offsets by -2.2 to +1.0 uV against
+* reltol 1e-4 with trtol 7 at 0.45 of the time (see the design notes, Simulator options compared)
+.option reltol=5e-4 trtol=14
 .param vdd=3.3 mode=0
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=1u

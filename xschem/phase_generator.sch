@@ -345,7 +345,7 @@ C {lab_pin.sym} 2820 -480 2 0 {name=l228 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -320 0 0 {name=MAP1 w=3.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -290 2 0 {name=l229 lab=CHA_P}
 C {lab_pin.sym} 2780 -320 0 0 {name=l230 lab=CHB}
-C {lab_pin.sym} 2820 -350 2 0 {name=l231 lab=AVDD}
+C {lab_pin.sym} 2820 -350 2 0 {name=l231 lab=CHA_R}
 C {lab_pin.sym} 2820 -320 2 0 {name=l232 lab=AVDD}
 T {CHA rises only after CHB has fallen: break before make} 2890 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -160 0 0 {name=MAP2 w=3.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -388,7 +388,7 @@ C {lab_pin.sym} 2820 800 2 0 {name=l260 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 960 0 0 {name=MBP1 w=3.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 990 2 0 {name=l261 lab=CHB_P}
 C {lab_pin.sym} 2780 960 0 0 {name=l262 lab=CHA}
-C {lab_pin.sym} 2820 930 2 0 {name=l263 lab=AVDD}
+C {lab_pin.sym} 2820 930 2 0 {name=l263 lab=CHB_R}
 C {lab_pin.sym} 2820 960 2 0 {name=l264 lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1120 0 0 {name=MBP2 w=3.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1150 2 0 {name=l265 lab=CHB}
@@ -468,3 +468,33 @@ C {lab_pin.sym} 3400 1950 2 0 {name=l316 lab=AVSS}
 C {capa.sym} 3400 2080 0 0 {name=Cw19 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 3400 2050 2 0 {name=l317 lab=CHB_P}
 C {lab_pin.sym} 3400 2110 2 0 {name=l318 lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1760 0 0 {name=MBR1 w=0.8u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1730 2 0 {name=l321 lab=CHB}
+C {lab_pin.sym} 2780 1760 0 0 {name=l322 lab=RSTS}
+C {lab_pin.sym} 2820 1790 2 0 {name=l323 lab=AVSS}
+C {lab_pin.sym} 2820 1760 2 0 {name=l324 lab=AVSS}
+T {reset holds CHB low, so the chopper is in state A from power-up on, before the clock runs} 2890 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1920 0 0 {name=MBR2 w=14u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1950 2 0 {name=l325 lab=CHB_R}
+C {lab_pin.sym} 2780 1920 0 0 {name=l326 lab=RSTS}
+C {lab_pin.sym} 2820 1890 2 0 {name=l327 lab=AVDD}
+C {lab_pin.sym} 2820 1920 2 0 {name=l328 lab=AVDD}
+T {cuts CHB's pull-up in reset; four times MBP1's width, so the slowest line edge stays within 0.02 ns of its time without it (tt)} 2890 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2080 0 0 {name=MAR1 w=0.8u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2050 2 0 {name=l329 lab=CHA}
+C {lab_pin.sym} 2780 2080 0 0 {name=l330 lab=AVSS}
+C {lab_pin.sym} 2820 2110 2 0 {name=l331 lab=AVSS}
+C {lab_pin.sym} 2820 2080 2 0 {name=l332 lab=AVSS}
+T {held off: gives CHA the drain load of MBR1} 2890 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2240 0 0 {name=MAR2 w=14u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 2270 2 0 {name=l333 lab=CHA_R}
+C {lab_pin.sym} 2780 2240 0 0 {name=l334 lab=AVSS}
+C {lab_pin.sym} 2820 2210 2 0 {name=l335 lab=AVDD}
+C {lab_pin.sym} 2820 2240 2 0 {name=l336 lab=AVDD}
+T {always on: gives CHA's pull-up the series device of MBR2, so both states switch alike} 2890 2230 0 0 0.2 0.2 {}
+C {capa.sym} 3400 2240 0 0 {name=Cw20 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 3400 2210 2 0 {name=l337 lab=CHA_R}
+C {lab_pin.sym} 3400 2270 2 0 {name=l338 lab=AVSS}
+C {capa.sym} 3400 2400 0 0 {name=Cw21 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 3400 2370 2 0 {name=l339 lab=CHB_R}
+C {lab_pin.sym} 3400 2430 2 0 {name=l340 lab=AVSS}
