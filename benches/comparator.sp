@@ -2,12 +2,15 @@ Comparator clocked by the phase generator, decisions at 1 mV and at full swing, 
 .param vdd=3.3 vddl=1.2 mode=0
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=200n
+* the clock starts once the supplies are up, and every later event counts from its start
+.param t0={ramp+10n}
+.csparam ramp_s={ramp}
 .csparam per_s={per}
 .csparam vddl_s={vddl}
-.func clock_edge(k) {10n + k*per}
-.func level_change(k) {10n + (k - 0.25)*per}
-.csparam sign_start_s={10n + 4.75*per}
-.csparam ramp_start_s={10n + 20.75*per}
+.func clock_edge(k) {t0 + k*per}
+.func level_change(k) {t0 + (k - 0.25)*per}
+.csparam sign_start_s={t0 + 4.75*per}
+.csparam ramp_start_s={t0 + 20.75*per}
 
 * supplies rise from 0 V over 200 ns, so the operating point is the unpowered one
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
@@ -44,11 +47,11 @@ rinn inn_s inn {rsource}
 cinn inn 0 0.65p
 
 * clock, chopper enable and reset through 200 Ohm
-vclk clk_s 0 pulse(0 {vdd} 10n 2n 2n {per/2-2n} {per})
+vclk clk_s 0 pulse(0 {vdd} {t0} 2n 2n {per/2-2n} {per})
 rclk clk_s clk 200
 vchop chop_s 0 pwl(0 0 {ramp} {vdd})
 rchop chop_s chop 200
-vrst rst_s 0 pwl(0 0 {ramp} {vdd} {4.25*per} {vdd} {4.25*per+2n} 0)
+vrst rst_s 0 pwl(0 0 {ramp} {vdd} {t0+4.25*per} {vdd} {t0+4.25*per+2n} 0)
 rrst rst_s rst 200
 
 xphase avdd 0 clk rst chop p1 p1b p1d p1db p2 p2b p2d p2db cha chab chb chbb rsts rstsb phase_generator
@@ -94,15 +97,16 @@ cloaddclk dclk 0 20f
 
 .control
 set num_threads=1
-let stop = 60 * per_s
+let stop = ramp_s + 60 * per_s
 tran 1n $&stop
 set wr_singlescale
 set wr_vecnames
 let period = 0 * time + per_s
-let vddl = 0 * time + vddl_s
+* named apart from the VDDL node, so the stress probes below still read the supply itself
+let logic_level = 0 * time + vddl_s
 let sign_start = 0 * time + sign_start_s
 let ramp_start = 0 * time + ramp_start_s
-wrdata comparator.txt v(inp_s) v(inn_s) v(inp) v(inn) v(p1) v(d) v(db) v(dout) v(dclk) v(avdd) period vddl sign_start ramp_start
+wrdata comparator.txt v(inp_s) v(inn_s) v(inp) v(inn) v(p1) v(d) v(db) v(dout) v(dclk) v(avdd) period logic_level sign_start ramp_start
 .endc
 
 .include ../build/stress/comparator.ctl

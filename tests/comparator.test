@@ -137,7 +137,7 @@ proc comparator_record {name args} {
         v(inp_s) [sorted $plus_s] v(inn_s) [sorted $minus_s] v(inp) [sorted [spiked $plus_s 8 $kick_plus]] \
         v(inn) [sorted [spiked $minus_s 30 $kick_minus]] v(p1) $p1 v(d) [concat {0 0} $d] v(db) [concat [list 0 $supply] $db] \
         v(dout) [concat {0 0} $dout] v(dclk) [concat {0 0} $dclk] v(avdd) [list 0 $supply $end $supply] \
-        period [list 0 $period] vddl [list 0 $logic] sign_start [list 0 [expr {4.75 * $period}]] ramp_start [list 0 $ramp_start]]
+        period [list 0 $period] logic_level [list 0 $logic] sign_start [list 0 [expr {4.75 * $period}]] ramp_start [list 0 $ramp_start]]
     write_breakpoints $name $columns
 }
 
