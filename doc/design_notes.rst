@@ -6,7 +6,7 @@ Each design failure met while the blocks were built is kept here with its cause 
 Phase generator
 ---------------
 
-The phase generator has 68 MOS devices and four MIM units. The first cut had 166 devices, and because every bench runs the phase generator and its edges set ngspice's time step, this design drives each line from a single gate and leaves as few distinct switching instants as the timing allows. P1B is a NAND of CLK and P2D_OVER, P2 is a NOR of CLK and P1D_TAIL, and the other phase lines are inverters. A weak inverter that charges one MIM unit (P1_RAMP, P2_RAMP) sets the lag of p1d and p2d. A second ramp of the same kind, weak in one direction only (P1D_TAIL, P2D_OVER), keeps the next phase off for about 3 ns after the delayed phase has fallen, so the non-overlap is about twice the lag. Two cross-coupled AOI gates drive CHA and CHB and hold the chopper state. They flip while P1 is high, in the direction that a master latch holds, and the master is open only during p2. RSTSB is the NOR of RST and a held state that clears between the fall of p1 and the fall of p1d, so reset asserts at once and ends just after the falling clock edge, before p2 starts.
+The phase generator has 72 MOS devices and four MIM units. The first cut had 166 devices, and because every bench runs the phase generator and its edges set ngspice's time step, this design drives each line from a single gate and leaves as few distinct switching instants as the timing allows. P1B is a NAND of CLK and P2D_OVER, P2 is a NOR of CLK and P1D_TAIL, and the other phase lines are inverters. A weak inverter that charges one MIM unit (P1_RAMP, P2_RAMP) sets the lag of p1d and p2d. A second ramp of the same kind, weak in one direction only (P1D_TAIL, P2D_OVER), keeps the next phase off for about 3 ns after the delayed phase has fallen, so the non-overlap is about twice the lag. Two cross-coupled AOI gates drive CHA and CHB and hold the chopper state. They flip while P1 is high, in the direction that a master latch holds, and the master is open only during p2. RSTSB is the NOR of RST and a held state that clears between the fall of p1 and the fall of p1d, so reset asserts at once and ends just after the falling clock edge, before p2 starts.
 
 In reset and with CHOP low the master requests state A, so the chopper is in state A from the next start of p1 and stays there. After an asynchronous assertion it can therefore stay in state B for up to one period. The first state after a release is state A during the p2 of the release and state B from the next p1, at every corner and crossing run, as in the first cut at typical. The reset state is taken from RST in one window of 2 to 4 ns a period, so RST falling inside that window can leave it undecided for a moment. The first cut's synchroniser of two flip-flops gave such a case a whole period to resolve, and released reset one period later.
 
@@ -16,17 +16,17 @@ The phase_generator bench drives the block through 200 Ohm with 2 ns edges from 
 Run                Non-overlap (ns)  Lag (ns)      Order margin  Chopper       Slowest       Reset release
                                                    (ns)          margin (ns)   edge (ns)     (ns)
 =================  ================  ============  ============  ============  ============  =============
-tt                 5.68 to 6.13      2.69 to 2.94  1.72          3.74          1.30          2.39
-ss_cold            6.63 to 7.00      3.08 to 3.28  2.11          4.25          1.30          2.54
-ff_hot             4.92 to 5.37      2.35 to 2.60  1.42          3.34          1.28          2.27
-ss, 85 C, 3.0 V    8.89 to 9.37      4.18 to 4.39  2.82          5.77          1.83          3.27
-ff, -40 C, 3.6 V   3.59 to 3.97      1.71 to 1.94  1.02          2.39          0.90          1.77
-ff, 85 C, 3.0 V    5.95 to 6.40      2.77 to 3.01  1.71          4.04          1.38          2.68
+tt                 5.67 to 6.13      2.68 to 2.94  1.71          3.74          1.37          2.55
+ss_cold            6.62 to 7.00      3.08 to 3.28  2.10          4.25          1.47          2.69
+ff_hot             4.92 to 5.36      2.34 to 2.59  1.42          3.34          1.30          2.44
+ss, 85 C, 3.0 V    8.88 to 9.37      4.17 to 4.39  2.81          5.78          1.92          3.49
+ff, -40 C, 3.6 V   3.59 to 3.97      1.71 to 1.94  1.02          2.39          0.96          1.89
+ff, 85 C, 3.0 V    5.94 to 6.40      2.77 to 3.01  1.70          4.05          1.49          2.87
 =================  ================  ============  ============  ============  ============  =============
 
-The chopper margin runs from the fall of p2d to the first fall of CHA or CHB, and the release from the falling clock edge to the fall of RSTS. CHB rises 0.63 to 0.79 ns after CHA falls (and the other way round) at the three corners. The later of CHA's fall and CHAB's rise comes 0.28 to 0.37 ns before the earlier of CHB's rise and CHBB's fall. The chopper settles 2.1 to 2.3 ns after p1 rises. RSTS rises 1.28 to 1.36 ns after RST at the three corners. At the two outer crossings the non-overlap and lag windows are missed (up to 9.37 ns and 4.39 ns at ss, 85 C, down to 3.59 ns and 1.71 ns at ff, -40 C), as they were in the first cut. The order of the edges, which is what the integrators need, holds with at least 1.02 ns in every run. The crossings keep each corner's own resistor and capacitor models (wcs at ss, bcs at ff), because ``--at`` sets only the temperature, the supply and parameters.
+The chopper margin runs from the fall of p2d to the first fall of CHA or CHB, and the release from the falling clock edge to the fall of RSTS. CHB rises 0.70 to 0.88 ns after CHA falls (and the other way round) at the three corners. The later of CHA's fall and CHAB's rise comes 0.35 to 0.46 ns before the earlier of CHB's rise and CHBB's fall. The chopper settles 2.3 to 2.5 ns after p1 rises. RSTS rises 1.44 to 1.54 ns after RST at the three corners. The table and these figures are those of the present block with the sign-off options (trtol 28): ``signoff sim signoff/modulator.toml phase_generator`` at tt, ss_cold and ff_hot, and ``make crossings`` for the three crossings, on commit a587ec2. At the two outer crossings the non-overlap and lag windows are missed (up to 9.37 ns and 4.39 ns at ss, 85 C, down to 3.59 ns and 1.71 ns at ff, -40 C), as they were in the first cut. The order of the edges, which is what the integrators need, holds with at least 1.02 ns in every run. The crossings keep each corner's own resistor and capacitor models (wcs at ss, bcs at ff), because ``--at`` sets only the temperature, the supply and parameters.
 
-With this block, int1_offset gave 8.2 uV (sample 1) and 36.0 uV (sample 2) at typical in mode 0 (``signoff sim signoff/modulator.toml int1_offset --corner tt --samples 2 --at mode=0``), and int1_step settled in 56.8 to 108.8 ns in mode 1 over the three corners and -40, 27 and 85 C, with the full 0.500 V step (``--corner tt,ss_cold,ff_hot --at mode=1``).
+With this block, before its chopper's reset devices and before integrator one was drawn, int1_offset gave 8.2 uV (sample 1) and 36.0 uV (sample 2) at typical in mode 0 (``signoff sim signoff/modulator.toml int1_offset --corner tt --samples 2 --at mode=0``), and int1_step settled in 56.8 to 108.8 ns in mode 1 over the three corners and -40, 27 and 85 C, with the full 0.500 V step (``--corner tt,ss_cold,ff_hot --at mode=1``).
 
 Reset released inside p2
    In the first version the held reset state cleared in the window from the rise of p2 to the rise of p2d. RSTS then fell 11 ns after the falling clock edge at typical, about 4 ns into p2, while Cs1 already faced the virtual ground and Ci1 was still shorted. The step bench would also have taken the following p2 as the first integration phase. The window is now from the fall of p1 to the fall of p1d, which starts with the falling clock edge and ends before p2 rises.
@@ -57,7 +57,12 @@ Simulation cost
    The aim of 40 % of the points alone is missed. A stand-in that only buffers CLK onto every line (a cost experiment, never a bench) costs 362 points a cycle in the same bench, 30 % of the first cut, for the two clock edges, the 10 ns step limit and the supply ramp. The timing needs three more distinct instants after each clock edge (the delayed phase, the other phase and its delayed phase), and here each costs about 60 points, accepted and rejected. In a trial, halving the drivers' widths saved about 12 % of the points but left edges near 2 ns at typical, so the present sizes keep every edge at or under 1.83 ns in every run above.
 
 Device count
-   The 68 devices are 42 in the gates that drive the fourteen lines (the NAND, two NOR gates, two AOI gates and nine inverters), 8 in the four ramps, 12 in the chopper's master latch and its input gate, and 6 in the held reset state. The plan's figure of about 60 is missed by 8.
+   The 72 devices are 42 in the gates that drive the fourteen lines (the NAND, two NOR gates, two AOI gates and nine inverters), 8 in the four ramps, 12 in the chopper's master latch and its input gate, 6 in the held reset state, and 4 that hold the chopper in reset (see the next entry). The plan's figure of about 60 is missed by 12.
+
+Chopper gates resolving in the supply ramp
+   In the clean-clone CI run of commit edc95dc (gear at reltol 5e-4 and trtol 14) the offset run at ss_cold, mode 0, sample 2 stopped with "timestep too small" 0.465 us into the supply ramp, with AVDD at 1.40 V and the bias current not yet on. In a plain ngspice copy of that deck, CHA, CHAB, CHB and CHBB were the nodes that moved fastest over the last accepted points (CHB from 0.71 to 0.80 V and CHBB from 0.63 to 0.54 V). While P1 is low the two AOI gates that drive CHA and CHB are a cross-coupled pair, and P1 stays low until the clock starts, after the ramp, so nothing set their state during power-up: the pair resolved from its balanced state as the supply passed the devices' thresholds. The master latch was already defined, because RSTSB holds its input gate in reset.
+
+   RSTS now holds CHB low (MBR1) and cuts CHB's pull-up (MBR2, in series with MBP1), so the chopper is in state A from power-up on. That is the state that reset already set once the clock ran, so nothing changes after the first clock edge. MAR1 (held off) and MAR2 (always on) give CHA the same drain load and the same series device. With MBR2 and MAR2 at 7 um the slowest line edge grew from 1.38 to 1.52 ns at tt, and the chopper settled 0.33 ns later; at 14 um the edge is 1.39 ns at tt and 1.48 ns at ss_cold (``signoff sim signoff/modulator.toml phase_generator --corner tt,ss_cold``), and at 21 um RSTS, which drives the four gates, released 0.07 ns later again, so they are 14 um. The stopped deck, rerun with the new block, ran to its end (``signoff sim signoff/modulator.toml int1_offset --corner ss_cold --at mode=0 --samples 2``: 15.6 and 39.7 uV).
 
 First cut
 ~~~~~~~~~
@@ -133,12 +138,109 @@ Cost of the benches after the new phase generator
    offset, extracted, chgtol 1e-13                        325 + 93             2.3           e10a34a
    modulator, extracted, comparator reset                 640 + 221            5.6           0dd2864
    modulator, the same with chgtol 1e-13                  351 + 99             3.2           0dd2864
+   offset, extracted, sign-off options of that time       530 + 171            4.25          1326ff3
+   offset, extracted, reltol 5e-4 and trtol 14            267 + 64             2.20          1326ff3
+   modulator, extracted, sign-off options of that time    618 + 211            5.68          1326ff3
+   modulator, extracted, trtol 28                         394 + 125            3.00          1326ff3
    =====================================================  ===================  ============  ==========
 
-   The first cut's offset run is the 24-cycle measurement with the first-cut block; the others ran their whole 138 (offset) or 280 (modulator) cycles. In the offset bench the points gather in the 20 ns after each clock edge, about 230 each, where the phase lines, the chopper lines and the DAC logic of both integrators switch one after the other at steps of 30 to 100 ps. Only about 85 points a cycle are set by the 10 ns step limit.
+   The first cut's offset run is the 24-cycle measurement with the first-cut block; the others ran their whole 138 (offset) or 280 (modulator) cycles. In the offset bench the points gather in the 20 ns after each clock edge, about 230 each, where the phase lines, the chopper lines and the DAC logic of both integrators switch one after the other at steps of 30 to 100 ps. Only about 85 points a cycle are set by the 10 ns step limit. The four rows of commit 1326ff3 come from the comparison of options below (tt, mode 0, sample 1 for the offset bench); the sign-off options of that time were gear at reltol 1e-4 and trtol 7 on KLU.
 
 Simulator options compared
    Each option was run on every bench at tt against the same commit without it. chgtol 1e-13 and cshunt 1e-16 together (commit 9a0c83b): int1_step settling within 0.9 ns and the chopper margin within 0.04 ns, int1_loop and int2_loop margins within 0.1 degrees, the start-up figures within 0.3 mV, the offset samples +1.3 and +0.6 uV (10.6 and 36.9 uV against 9.3 and 36.2 uV, schematic), the modulator's means moved by one bit of 128 (0.500 against 0.484) at equal power, and one start-up run stopped with "timestep too small". chgtol 1e-13 alone (commit 0dd2864): int1_step within 0.8 ns, the loops equal, the start-up figures within 0.3 mV, the modulator's means equal in mode 0 and one bit apart in mode 1, power equal to four digits, time 0.46 to 0.58 of the default; one start-up run (tt, mode 1, -40 C) stopped at 6.02 us, in the supply ramp while integrator one's folding nodes moved. chgtol 1e-12 (commit e10a34a) cut the time to 0.41 of the default and stopped one of two offset runs and one start-up run. With the comparator's reset in place, a batch of 42 short runs (start-up at every corner, the first 40 cycles of the modulator and offset benches) ran to its end with the default options, and stopped twice with chgtol 1e-13 until the comparator also stopped deciding in reset (see above). A last batch with chgtol 1e-13 ran the whole offset and modulator benches at every corner (commit 99df0c5), the two benches that hold most of CI's time: the six modulator runs and 23 offset runs ended, the offset run at ss_cold, mode 1, sample 1 stopped at 62 us, in normal operation, and the batch was stopped there. So every option that loosens the step control also lets some run stop, at a place that moves with any change of the circuit, and every bench keeps the default chgtol.
+
+   The step control was then loosened through reltol and trtol instead of chgtol. A first sweep ran the first 24 cycles of the offset deck (tt, mode 0, sample 1, plain ngspice on a copy of the deck that signoff wrote, six runs side by side) and compared v1 with the run at the default, every four cycles so that the D pattern and the chopper cancel. Against 58,491 iterations at reltol 1e-4 and trtol 7, the iterations and the error of v1's drift referred to the input were:
+
+   ==============================  ==========  ====================
+   Options                         Iterations  Drift error, input
+   ==============================  ==========  ====================
+   reltol 2e-4                     0.82        not read
+   trtol 14                        0.83        not read
+   reltol 2e-4, trtol 14           0.66        -1.6 uV
+   reltol 2e-4, trtol 20           0.60        +2.8 uV
+   reltol 5e-4                     0.60        -14.4 uV
+   reltol 5e-4, trtol 14           0.49        -3.5 uV
+   reltol 1e-3                     0.48        -3.0 uV
+   reltol 1e-3, trtol 14           0.39        +19.0 uV
+   vntol 1e-5                      1.00        v1p within 2 uV
+   ==============================  ==========  ====================
+
+   The error does not fall steadily with the tolerances, so each figure is one draw of the step sequence rather than a trend. Merging the extracted netlist's parallel fingers into one device each (120 devices to 81, with their junction areas averaged) saved under 4 % of the time and moved v1p by up to 3 mV, so the extracted netlist stays as Magic writes it. reltol 5e-4 with trtol 14 costs what reltol 1e-3 does and keeps reltol five times below the setting that stalled, so it was run on every bench at tt (``signoff sim signoff/modulator.toml`` of all seven benches with ``--corner tt --samples 2``, on commit 1326ff3 with the old options on five cores and a copy with the new ones on three, side by side):
+
+   ===================  =========================================  ==========================================
+   Bench                Figures, new options against old            Time, new against old
+   ===================  =========================================  ==========================================
+   modulator            means equal in both modes (+0.500 and       786 against 1,590 s (mode 0), 710 against
+                        -0.484); power 0.47683 against 0.47675 mW   1,532 s (mode 1)
+                        and 0.91456 against 0.91441 mW
+   int1_offset          -2.19, +0.24, +0.95 and -0.05 uV on the     238 to 303 s against 578 to 603 s
+                        four samples (40.8, 66.6, 60.5, 58.0 uV)
+   int1_step            settling within 0.84 ns (77.98 against      35 to 36 s against 44 to 49 s
+                        78.82 ns, mode 1, -40 C), the others
+                        within 0.15 ns; chopper margin +0.01 to
+                        +0.03 ns
+   startup              ready cycles equal (5 and 6), common-mode   96 to 120 s against 195 to 241 s
+                        errors within 0.21 mV, legs equal to six
+                        digits
+   both loop benches    margins within 0.0004 degrees              equal
+   phase_generator      every time within 0.08 ns (edges 1.37       equal
+                        against 1.30 ns)
+   ===================  =========================================  ==========================================
+
+   Over the whole batch the analysis time fell to 0.486 of the old and the iterations to 0.482. The clean-clone CI run of commit edc95dc, with these options on every bench, took 32 minutes (1,919 s), and two of its runs stopped with "timestep too small": the offset run at ss_cold, mode 0, sample 2 in the supply ramp, where the chopper's gates were resolving (cured in the phase generator, see there), and the modulator at ss_cold in mode 1 at 1.786 us, during reset. At that stop integrator one's folding node FOLDA was falling at 0.06 V/ns from 1.46 V, 25 ns after the start of p2 had thrown Cs1's top plates (TOPP, TOPN) 0.6 V each way (Ci1 is shorted in reset, so the charge of Cs1 lands on the output and the amplifier slews). With reltol 2e-4 and trtol 14 the same deck stopped earlier, at 0.915 us, where FOLDA fell from 1.75 to 0.44 V within three points while the bias current came on in the supply ramp; the amplifier's tail swings from 0.77 to 2.26 V there, and both folding nodes rise to 2.3 V before the common-mode loop catches them. Plain ngspice copies of the two stopped decks, run to 3 us, gave:
+
+   ===============================  ======================  ======================
+   Options                          Offset, ss_cold, mode   Modulator, ss_cold,
+                                    0, sample 2             mode 1
+   ===============================  ======================  ======================
+   reltol 1e-4, trtol 7             runs                    runs
+   reltol 1e-4, trtol 28            runs                    runs
+   reltol 1e-4, trtol 50            runs                    stops at 0.914 us
+   reltol 1e-4, trtol 100           runs                    stops at 2.273 us
+   reltol 2e-4, trtol 14            runs                    stops at 0.915 us
+   reltol 5e-4, trtol 14            stops at 0.465 us       stops at 1.786 us
+   reltol 5e-4, trtol 14, itl4 30   stops at 0.465 us       stops at 1.786 us
+   reltol 1e-3, trtol 7             runs                    runs
+   reltol 5e-4, trtol 14, new       runs
+   phase generator
+   ===============================  ======================  ======================
+
+   A stop is thus one draw of the step sequence near a fast event, and no setting is shown safe by two decks. The setting that keeps Newton's tolerance where every earlier CI run ended (reltol 1e-4) and loosens only the truncation error, trtol 28, ran both decks and cut the 24-cycle offset run to 0.67 of the iterations with a drift error of -2.1 uV referred to the input. It was run on every bench at tt against the old options (``signoff sim`` of the modulator, startup, int1_step, phase_generator, int1_loop and int2_loop benches at tt on commit 1326ff3 with only the options changed, five cores, beside other runs):
+
+   ===================  ==============================================  ==========================================
+   Bench                Figures, trtol 28 against trtol 7                Time, trtol 28 against trtol 7
+   ===================  ==============================================  ==========================================
+   modulator            means equal in both modes (+0.500 and -0.484);  841 against 1,590 s (mode 0), 805 against
+                        power within 0.00001 mW                          1,532 s (mode 1); 0.66 of the iterations
+   startup              ready cycles equal, common-mode errors within    108 to 123 s against 195 to 241 s
+                        0.11 mV
+   int1_step            settling within 0.6 ns, chopper margin within    22 to 35 s against 39 to 49 s
+                        0.01 ns
+   both loop benches    margins equal to the printed digits             equal
+   phase_generator      every time within 0.01 ns (plain ngspice copy    not compared
+                        of the deck at tt, new phase generator)
+   ===================  ==============================================  ==========================================
+
+   So the configuration's options are gear at reltol 1e-4 and trtol 28 on KLU, in both configurations and in the crossings. The offset bench alone adds its own ``.option reltol=5e-4 trtol=14``: its 36 runs hold most of the time, it has no comparator and no loop, and the only stop it showed with those options came from the phase generator's power-up, now cured. Against the options of every earlier CI run it moved the offsets at tt by -2.2 to +1.0 uV (table above).
+
+CI wall time
+   The first cut's landing took 109 minutes (6,527 s). The landing of commit d461e8f, with the new phase generator, integrator one extracted, integrator two as its load and the options of that time (gear, reltol 1e-4, trtol 7, KLU), took 74 minutes (4,421 s), 4,229 s of it in the modulator configuration's rows. Before the last run its time was estimated from the runs of the option batches as the larger of the longest run (about 850 s, a modulator run) and the sum of all runs over 8 cores (about 1,700 s), plus the fault phase and the integrator1 configuration (about 3 minutes together): about 35 to 37 minutes. The clean-clone run of ``.ci/run`` on commit a587ec2 (trtol 28, the offset bench at reltol 5e-4 and trtol 14) took 32 minutes (1,925 s) on this 8-core machine, with no run stopped: the integrator1 configuration about 1.5 minutes, the modulator's rows 1,778 s and its fault 54 s. From ``rusage all`` in that run (the seconds of a machine loaded with eight runs):
+
+   ==================  ====  ===========  ===================  ============
+   Bench               Runs  Seconds,     Points a cycle       Seconds a
+                             sum (range)  (acc. + rej.)        cycle
+   ==================  ====  ===========  ===================  ============
+   modulator           6     4,517        370 + 124            2.69
+                             (692-815)
+   int1_offset         36    7,044        242 + 63             1.42
+                             (171-224)
+   startup             12    1,192        not read             not read
+                             (92-107)
+   int1_step           18    502          not read             not read
+                             (21-32)
+   ==================  ====  ===========  ===================  ============
+
+   The sum, 13,255 s, is 1,657 s over 8 cores, and the longest run is 815 s, so a machine with half the cores would take about an hour. Before and after for the two figures that the work on cost followed: the offset bench went from 848 + 324 points and 7.4 s a cycle (first cut, 24 cycles at tt) to 242 + 63 points and 1.42 s a cycle; the phase generator alone went from 875 + 336 points and 3.24 s a cycle (first cut, 28 cycles at tt) to 363 + 106 points and 0.76 s a cycle (the present block at trtol 28, a plain ngspice copy of the bench at tt, mode 0, beside five other runs; 552 + 179 points and 0.97 s a cycle at trtol 7 in the same conditions).
 
 Operating point of the switched-capacitor benches
    The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns (1 us in the modulator and offset benches, which stalled on the faster rise at reltol 1e-3) while reset is held, so the operating point is the unpowered circuit.
@@ -175,6 +277,9 @@ Common-mode shift from the CMFB switches
 
 Offset read locked to the chopper
    With D alternating every cycle in an early offset run, D was locked to the chopper state and the offset read -114 uV. With D held low instead (first int1_offset bench), the DAC switches of the two sides, a PMOS on one and an NMOS on the other, injected unequal charge every cycle outside the chopper, and one sample read -169 uV at typical in mode 0 (the same sample read 14 uV with the new pattern, clean-clone CI run of commit 13c944e). The bench now drives D with the pattern + - - +, which has no mean, is not locked to the chopper, and cancels the DAC switches' charge over 128 cycles.
+
+Series node of the DAC gate below AVSS
+   Each PMOS DAC switch to VREFP is driven by a NAND of P2D and D (or DB), whose two NMOS devices in series share a node (NAND_POS_MID, NAND_NEG_MID). In the modulator bench with integrator one extracted that node falls about 0.74 V below AVSS, where its junction clamps it (``rail_excess_v`` 0.729 to 0.741 V in all six runs of the clean-clone CI run of commit a587ec2; in a plain ngspice copy of the tt, mode 0 deck, NAND_POS_MID crossed -0.5 V at 12.74 us, after reset). The upper NMOS then has 0.7 V of gate drive against its kicked source and about 4.0 V across it: the largest abs(Vds) of the modulator bench is 4.02 V at tt, 3.3 V and 4.32 V at ff_hot, 3.6 V, against 3.6 V elsewhere. The node is left floating at 0 V whenever P2D is low, and the likely cause is the lower device's channel charge when D falls; that mechanism was not simulated apart. In int1_step, where D comes from a source through 200 Ohm, the same node goes 0.31 V past a rail. No limit covers it (the plan has each bench print its largest abs(Vgs) and abs(Vds), and the datasheet state the overstress), and the design was not changed in this revision. The fix to try first is the order of the stack, with the slower P2D edge at the bottom, or a small capacitance on the series node.
 
 Integrator two
 --------------
@@ -217,60 +322,74 @@ Bias bench
    The bias cell feeds both integrators, instantiated whole and held in reset in p1 through 200 Ohm lines. Only the diode-connected devices of each local bias stack carry the legs' current, so the held phase sets no current. The bench ramps the supply from 0 V and reads each leg at its cascode (ids of XMC1 to XMC4) over the last of 10 us, and the saturation margin (Vds - Vdsat) of the cascodes and mirrors that carry current at the end, the second mirror only in mode 1. In every run the legs' averages over 7 to 8 us and over 9 to 10 us agree to the printed digits (drift_na = 0), so the legs have settled.
 
 Results
-   The block benches ran with `make crossings` on commit d0d2600 (36 minutes on 2 cores, 71 CPU minutes). The sign-off extremes ss_cold and ff_hot were run for the comparator and the bias cell alone, which have no bench in CI, with `signoff sim benches/crossings.toml comparator --corner ss_cold,ff_hot -j 2` (and the same for bias) on commit 82eb2b3. Each figure is the worse of the two modes.
+   The block benches ran with ``make crossings JOBS=4`` on commit a587ec2 (about 20 minutes beside the overload run), and the comparator bench again on commit 0d04bb4, whose deck starts the clock after the supply ramp (``signoff sim benches/crossings.toml comparator --corner tt,ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs -j 3``). Every bench used the sign-off options (gear, reltol 1e-4, trtol 28, KLU). The phase generator's figures at ss_cold and ff_hot come from ``signoff sim signoff/modulator.toml phase_generator --corner ss_cold,ff_hot`` on the same sources. Each figure is the worse of the two modes. No run of the block benches stopped.
 
-   ============ ========== =========== ========== ========= ============ ===========
-   Corner       Decision   Kickback    Kickback,  DOUT and  Wrong sign   Largest abs(Vgs),
-                at 1 mV    (one side)  differ.    DCLK edge (pos., neg.) abs(Vds)
+   ============ ========== =========== ========== ========= ============ ==================
+   Corner       Decision   Kickback    Kickback,  DOUT edge Wrong sign   Largest abs(Vgs),
+                at 1 mV    (one side)  differ.              (pos., neg.) abs(Vds)
    ============ ========== =========== ========== ========= ============ ==================
    Budget       50 ns      10 mV                  20 ns     0, 0
-   tt           2.36 ns    6.56 mV     5.10 mV    0.54 ns   0, 0         3.50 V, 3.61 V
-   ss_hot       3.17 ns    5.92 mV     4.63 mV    0.81 ns   0, 0         3.17 V, 3.26 V
-   ff_cold      1.71 ns    7.28 mV     5.58 mV    0.36 ns   0, 0         3.83 V, 3.96 V
-   ff_hot_low   2.56 ns    6.81 mV     5.01 mV    0.63 ns   0, 0         3.18 V, 3.25 V
-   ff_wcs       2.51 ns    7.15 mV     5.19 mV    0.52 ns   0, 0         3.82 V, 3.87 V
-   ss_bcs       2.20 ns    6.05 mV     4.95 mV    0.58 ns   0, 0         3.19 V, 3.31 V
-   ss_cold      2.19 ns    6.05 mV     4.95 mV    0.58 ns   0, 0         3.19 V, 3.31 V
-   ff_hot       2.51 ns    7.15 mV     5.19 mV    0.52 ns   0, 0         3.82 V, 3.87 V
+   tt           2.38 ns    6.57 mV     5.10 mV    0.75 ns   0, 0         3.50 V, 3.42 V
+   ss_hot       3.13 ns    5.93 mV     4.63 mV    1.11 ns   0, 0         3.18 V, 3.09 V
+   ff_cold      1.74 ns    7.29 mV     5.59 mV    0.53 ns   0, 0         3.83 V, 3.76 V
+   ff_hot_low   2.56 ns    6.82 mV     5.02 mV    0.86 ns   0, 0         3.18 V, 3.06 V
+   ff_wcs       2.54 ns    7.16 mV     5.20 mV    0.83 ns   0, 0         3.82 V, 3.69 V
+   ss_bcs       2.21 ns    6.05 mV     4.95 mV    0.80 ns   0, 0         3.19 V, 3.14 V
    ============ ========== =========== ========== ========= ============ ==================
 
-   Every comparator budget is met at every corner. In every run both ramp thresholds lie between the decisions at -0.5 and +0.5 mV, so the offset reads 0 mV within its 0.5 mV resolution against the budget of 20 mV. The largest abs(Vgs) is on the inverter that the latch output drives (XM13 or XM15), from the latch's overshoot above AVDD at the start of reset, and the largest abs(Vds) is in the phase generator.
+   Every comparator budget is met at every crossing. Both ramp thresholds lie between the decisions at -0.5 and +0.5 mV in every run, so the offset reads 0 within its 0.5 mV resolution against the budget of 20 mV. Before its clock started after the supply ramp, the bench printed CLK 3.1 V past AVDD; once it did, the VDDL node read 1.2 V past a rail, because the bench's constant vector of the logic level was named vddl and hid the node from the stress probes; that vector is now logic_level. The largest node excursion is now 0.24 V (ss_bcs).
 
    ============ ================ ================= ====================
    Corner       Legs, mode 0     Legs, mode 1      Saturation margin,
                                                    mode 0 and mode 1
    ============ ================ ================= ====================
-   tt           5.061 to 5.062   10.068 to 10.071  646 and 396 mV
-   ss_hot       5.041 to 5.042   10.016 to 10.029  233 and -101 mV
-   ff_cold      5.081 to 5.082   10.109 to 10.111  646 and 542 mV
-   ff_hot_low   5.054 to 5.055   10.046 to 10.050  487 and 167 mV
-   ff_wcs       5.084 to 5.085   10.109 to 10.111  553 and 419 mV
-   ss_bcs       5.038 to 5.039   10.023 to 10.028  315 and 50 mV
-   ss_cold      5.038 to 5.039   10.023 to 10.028  315 and 50 mV
-   ff_hot       5.084 to 5.085   10.109 to 10.111  553 and 419 mV
+   tt           5.028 to 5.029   9.989 to 9.992    461 and 340 mV
+   ss_hot       5.009 to 5.010   9.942 to 9.948    434 and 113 mV
+   ff_cold      5.046 to 5.047   10.030 to 10.032  484 and 382 mV
+   ff_hot_low   5.016 to 5.017   9.944 to 9.949    348 and 215 mV
+   ff_wcs       5.046 to 5.047   10.007 to 10.010  351 and 220 mV
+   ss_bcs       5.008 to 5.009   9.957 to 9.960    487 and 222 mV
    ============ ================ ================= ====================
 
-   The legs are in uA. The architecture gives the legs as 5 and 10 uA without a tolerance, so `benches/crossings.toml` holds them to +/-10 %, which every run meets. The bias path has no resistor and no capacitor at DC, so ss_bcs and ss_cold, and ff_wcs and ff_hot, give the same figures.
+   The legs are in uA and settled (drift_na = 0 in every run). `benches/crossings.toml` holds them to +/-10 % of 5 and 10 uA, which every run meets.
 
    ============ ========================= ===================================== =====================================
    Corner       int1_step settle_ns,      int1_loop pm_dm_deg and pm_cm_deg,    int2_loop pm_dm_deg and pm_cm_deg,
                 mode 0 and mode 1         mode 0 and mode 1                     mode 0 and mode 1
    ============ ========================= ===================================== =====================================
    Limit        400 and 200 ns            55 degrees                            55 degrees
-   ss_hot       160.2 and 109.6           105.4, 118.8 and 85.6, 119.1          92.2, 89.0 and 94.7, 90.7
-   ff_cold      97.6 and 57.4             96.0, 97.4 and 99.6, 102.8            89.4, 85.8 and 90.3, 86.2
-   ff_hot_low   120.2 and 76.8            102.5, 106.8 and 95.3, 115.2          90.6, 87.0 and 92.2, 87.9
-   ff_wcs       136.3 and 83.6            101.5, 103.7 and 105.1, 111.6         90.4, 87.1 and 91.6, 87.9
-   ss_bcs       110.3 and 70.2            102.4, 107.3 and 93.0, 116.2          91.5, 87.3 and 93.5, 88.5
+   ss_hot       181.9 and 124.0           98.9, 102.0 and 89.7, 106.2           92.2, 89.0 and 94.7, 90.7
+   ff_cold      114.5 and 67.3            90.5, 91.8 and 92.6, 94.1             89.5, 85.8 and 90.4, 86.2
+   ff_hot_low   140.2 and 90.1            94.4, 95.9 and 93.6, 99.5             90.6, 87.0 and 92.1, 87.9
+   ff_wcs       156.4 and 95.9            94.5, 95.2 and 97.3, 98.8             90.4, 87.1 and 91.7, 87.9
+   ss_bcs       127.7 and 81.5            94.3, 96.0 and 92.4, 99.9             91.5, 87.3 and 93.6, 88.5
    ============ ========================= ===================================== =====================================
 
-   Every integrator row is met at every crossing. The largest abs(Vds) of the int1_step bench is 3.96 V at ff_cold, as at ff_hot in CI.
+   Integrator one is extracted in int1_step and int1_loop. Every integrator row is met at every crossing.
+
+   ================= ================ ============ ============ ============ ============ =============
+   Run               Non-overlap (ns) Lag (ns)     Order margin Chopper      Slowest      Reset release
+                                                   (ns)         margin (ns)  edge (ns)    (ns)
+   ================= ================ ============ ============ ============ ============ =============
+   Budget            4 to 8           2 to 4       0            0            2
+   tt                5.67 to 6.13     2.68 to 2.94 1.71         3.74         1.37         2.55
+   ss_cold           6.62 to 7.00     3.08 to 3.28 2.10         4.25         1.47         2.69
+   ff_hot            4.92 to 5.36     2.34 to 2.59 1.42         3.34         1.30         2.44
+   ss_hot            8.88 to 9.37     4.17 to 4.39 2.81         5.78         1.92         3.49
+   ff_cold           3.59 to 3.97     1.71 to 1.94 1.02         2.39         0.96         1.89
+   ff_hot_low        5.94 to 6.40     2.77 to 3.01 1.70         4.05         1.49         2.87
+   ff_wcs            5.54 to 6.05     2.67 to 2.98 1.69         3.64         1.44         2.44
+   ss_bcs            5.83 to 6.19     2.68 to 2.86 1.75         3.86         1.47         2.69
+   ================= ================ ============ ============ ============ ============ =============
+
+   The phase generator misses its non-overlap and lag windows at ss_hot and ff_cold, as before, and keeps the order of the edges with at least 1.02 ns. Its slowest edge at ss_hot rose from 1.83 to 1.92 ns with the chopper's reset devices, within the 2 ns budget.
+
+Overload at 0.9 FS
+   ``make overload JOBS=4`` on commit 0d04bb4 ran the whole modulator at +0.9 and -0.9 V (0.9 FS DC) at tt and ss_cold in both modes. At tt in both modes and at ss_cold in mode 0 the bit means were +0.891 and -0.875 (ideal +0.9 and -0.9), and integrator two's differential output reached -2.50 and +1.47 V, each side between 0.23 and 2.81 V, so integrator two clips at this input, as expected beyond the 0.85 FS of stable range. The run at ss_cold in mode 1 stopped with "timestep too small" 0.915 us into the supply ramp, where integrator one's folding node FOLDA falls from about 1.7 V as the bias current comes on (the same event as the stops described under Simulator options compared). So the sign-off options still stop on a deck of this kind, and CI's modulator run at ss_cold in mode 1 ran through on the draw of its own step sequence. A cure at the cause would keep integrator one's CMFB sinks conducting while the supply and bias come up (the folding nodes rise to 2.3 V because the sinks are still off when the tail current arrives); it changes the drawn cell and is left for the next revision. An earlier overload run, on a deck whose clock still started before the supply, ran all four runs (bit means +0.891 and -0.875 at every one).
 
 Bias cascode out of saturation at ss, 85 C, mode 1
    In the table above the cascode of leg 1b (XMC2 of the bias cell, into integrator one's IBB diode) was 101 mV out of saturation at ss_hot in mode 1, and kept only 50 mV at ss_cold in mode 1, a corner of CI. Integrator one's IBB diode takes 1.86 V at 10 uA there, and the cascode gate sat on IBIAS, two diodes of equal density above ground, while the mirrors below the cascodes had about 0.5 V of margin to spare. The cascode diodes of the reference (XMR3, XMR4) are now 16 um wide instead of 2 um, which lowers the cascode gates by about 0.2 V. ``signoff sim benches/crossings.toml bias`` then gave a margin of at least 112 mV in mode 1 (ss_hot) and 434 mV in mode 0, 222 mV at ss_cold in mode 1, and legs of 5.008 to 5.047 uA and 9.942 to 10.031 uA at tt, ss_hot, ss_cold and ff_cold. A width of 8 um left 58 mV at ss_hot. The mirrors' drains now sit below the reference diode's, which moves the legs by under 1 %.
 
-Not run yet
-   The phase generator's own bench (`benches/phase_generator.sp`) is not in this revision, so `make crossings` ends with an error at that step and its figures at the crossings are missing. The whole modulator at 0.9 FS (`make overload`, tt and ss_cold in both modes) has not been run. It prints the bit means (ideally +0.9 and -0.9) and the extremes of integrator two's outputs, differential and per side, and it has no row because the specification sets no limit at that input. Note that at ss_cold in mode 1 the modulator bench, which the overload bench copies, stops in the supply ramp with "timestep too small".
 Integrator one layout
 ---------------------
 

@@ -121,12 +121,12 @@ The first cut was read block by block and run at typical in both modes, with int
    * - R15
      - CI took 109 minutes at the landing of the first cut against its 120-minute limit. The phase generator alone set the time step (832 accepted and 303 rejected points a cycle).
      - high
-     - A phase generator of 68 devices with each line driven by one gate, no stress rerun in the offset bench, and the simulator options checked on every bench (see the design notes).
+     - A phase generator of 72 devices with each line driven by one gate, no stress rerun in the offset bench, and looser step control checked on every bench at tt: trtol 28 at reltol 1e-4 for every bench, and reltol 5e-4 with trtol 14 for the offset bench alone (see the design notes).
      - CI wall time of the landing, with the points and seconds a cycle before and after in the design notes
    * - R16
      - Five runs at -40 C stopped in their supply ramp with "timestep too small", at regenerative events: a latch of the phase generator or the comparator resolving while the supply passes 0.8 to 1.4 V.
      - high
-     - The stops came where a latch resolved from a balanced state: the first-cut phase generator's flip-flops and the comparator's output latch during the ramp, and the comparator's StrongARM stage deciding on integrator two's shorted outputs during reset. The new phase generator has no flip-flop. RST now holds the comparator's output latch (D low) and keeps its StrongARM stage precharged, so no latch resolves a balanced input during power-up or reset. Simulator options only moved the stops (design notes).
+     - The stops came where a latch resolved from a balanced state: the first-cut phase generator's flip-flops and the comparator's output latch during the ramp, and the comparator's StrongARM stage deciding on integrator two's shorted outputs during reset. The new phase generator has no flip-flop. RST now holds the comparator's output latch (D low) and keeps its StrongARM stage precharged, so no latch resolves a balanced input during power-up or reset. Reset also holds the phase generator's chopper gates in state A from power-up, which a stop at ss_cold with looser step control showed resolving in the supply ramp. Simulator options only moved the stops (design notes).
      - every corner run of ``mean_pos``, ``mean_neg``, ``int1_offset`` and ``startup``; a batch of 42 shortened runs at the three corners
 
 Review of the work orders for corners, layout and model

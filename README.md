@@ -19,23 +19,23 @@ Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which pl
 
 ## Results
 
-All figures below but the last row come from the schematic (the netlists that `make` writes from `xschem/`, with estimated wire loads). They were made in the run named in the last column, a whole `make check` on a clean clone (80 minutes on 8 cores), which later CI runs supersede: the table that `signoff run` leaves in `build/signoff/modulator/spec/table.md` holds the figures of the current sources. Since integrator one is drawn, its schematic carries no wire loads. From commit e10a34a on, the modulator's configuration simulates integrator one's extracted layout instead, so the schematic rows of the table predate that change. The design notes give the settling figures of the layout.
+The figures below come from one run, `.ci/run` (the whole `make check`) on a clean clone of commit a587ec2, which took 32 minutes (1,925 s) on 8 cores. Integrator one is simulated from its extracted layout in every bench that holds it (modulator, start-up, int1_step, int1_offset, int1_loop); the other blocks from their schematics. The tables that `signoff run` leaves in `build/signoff/modulator/spec/table.md` and `values.csv` hold the figures of the current sources.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Source |
 |---|---|---|---|
-| mean_pos_tt, mean_neg_tt | +/-0.5 within 0.04 | +0.484 and -0.484 in mode 0 and in mode 1 (met) | clean-clone CI run of commit fcb9f1c |
-| mean_pos, mean_neg at every corner | +/-0.5 within 0.04 | +0.484 to +0.500 and -0.484 in five of six runs (met there); at ss_cold in mode 1 ngspice stopped in the supply ramp, so the rows stay open | clean-clone CI run of commit fcb9f1c |
-| power_slow, power_fast (tt, 3.3 V) | 1.0 mW, 1.9 mW | 0.481 mW and 0.924 mW (met); 0.429 mW at ss_cold in mode 0, 0.534 and 1.025 mW at ff_hot, 3.6 V | clean-clone CI run of commit fcb9f1c |
-| int1_settle_slow (mode 0) | 400 ns | 97.6 to 160.2 ns over the three corners and -40, 27, 85 C (met) | clean-clone CI run of commit fcb9f1c |
-| int1_settle_fast (mode 1) | 200 ns | 57.4 to 109.6 ns over the same points (met) | clean-clone CI run of commit fcb9f1c |
-| int1_pm_dm, int1_pm_cm | 55 degrees | 85.6 and 97.4 degrees at the worst points, ss_cold mode 1 at 85 C and ff_hot mode 0 at -40 C (met) | clean-clone CI run of commit fcb9f1c |
-| int2_pm_dm, int2_pm_cm | 55 degrees | 89.4 and 85.8 degrees at the worst point, ff_hot mode 0 at -40 C (met) | clean-clone CI run of commit fcb9f1c |
-| int1_offset (6 samples a corner and mode) | +/-250 uV | -10.9 to +46.0 uV at tt, -7.2 to +31.7 uV at ss_cold, -25.7 to +64.5 uV at ff_hot, over the 34 of 36 runs that ended; two ss_cold runs stopped in the supply ramp, so the row stays open | clean-clone CI run of commit fcb9f1c |
-| startup | 16 cycles | 4 or 5 cycles in eight of twelve runs; 40 cycles (the whole window) at ff_hot in mode 0 at 85 C and in mode 1 at -40 C, where integrator one's output common mode sits 20.5 and 21.1 mV above VCM against the bench's 20 mV; two runs stopped in the supply ramp; the row stays open | clean-clone CI run of commit fcb9f1c |
-| largest abs(Vgs), abs(Vds) | none (printed) | 3.83 V (startup bench) and 3.96 V (int1_step bench), both at ff_hot, 3.6 V | clean-clone CI run of commit fcb9f1c |
-| int1_pm_dm, extracted (signoff/integrator1.toml) | 55 degrees | 89.7 degrees at the worst point, ss_cold mode 1 at 85 C, in the worse chopper state; DRC clean, LVS matched (met) | `signoff run signoff/integrator1.toml -j 2` on commit b160b0f |
+| mean_pos, mean_neg (with their typical-only twins) | +/-0.5 within 0.04 | +0.500 in all six runs; -0.484 in five, -0.500 at ff_hot in mode 1 (met) | integrator one extracted |
+| power_slow, power_fast (tt, 3.3 V) | 1.0 mW, 1.9 mW | 0.477 mW and 0.914 mW (met); 0.426 and 0.818 mW at ss_cold, 3.0 V; 0.528 and 1.012 mW at ff_hot, 3.6 V | integrator one extracted |
+| int1_settle_slow (mode 0) | 400 ns | 114.5 to 181.9 ns over the three corners at -40, 27 and 85 C, worst at ss_cold, 85 C (met) | extracted |
+| int1_settle_fast (mode 1) | 200 ns | 67.3 to 124.0 ns over the same points (met) | extracted |
+| int1_chopper_break | 0 ns | 1.64 to 4.28 ns, least at ff_hot in mode 1 at -40 C (met) | extracted |
+| int1_pm_dm, int1_pm_cm | 55 degrees | 89.7 degrees (ss_cold, mode 1, 85 C) and 91.8 degrees (ff_hot, mode 0, -40 C) at the worst points, worse chopper state (met); the same in `signoff/integrator1.toml`, with DRC clean and LVS matched | extracted |
+| int2_pm_dm, int2_pm_cm | 55 degrees | 89.5 and 85.8 degrees at ff_hot, mode 0, -40 C (met) | schematic |
+| int1_offset (6 mismatch samples a corner and mode) | +/-250 uV | +1.4 to +61.4 uV at tt, -7.0 to +46.9 uV at ss_cold, -20.9 to +64.1 uV at ff_hot (met) | extracted |
+| int1_offset_stretch | +/-50 uV (stretch) | missed by 4 of 36 samples (52.6 and 61.4 uV at tt, 58.7 and 64.1 uV at ff_hot), worst at ff_hot in mode 1 | extracted |
+| startup | 16 cycles | 5 or 6 cycles in all twelve runs; output common modes 7.6 to 23.2 mV (integrator one) and -3.9 to -5.5 mV (integrator two) from VCM at the end (met) | integrator one extracted |
+| largest abs(Vgs), abs(Vds) while conducting | none (printed) | 3.82 V and 4.32 V in the modulator bench at ff_hot, 3.6 V; 3.50 V and 4.02 V at tt, 3.3 V (see the design notes on the DAC gate's series node) | integrator one extracted |
 
-The model, agreement, dynamic-range and decimator rows are not built yet. The stretch rows (offset within 50 uV, peak SNDR of 86 dB) gate nothing: the offset samples above reach 64.5 uV at ff_hot, and the model does not exist yet.
+The model, agreement, dynamic-range and decimator rows are not built yet and stand in `signoff/pending`. The stretch rows gate nothing. The crossings of the ranges (`make crossings`, `make overload`) are in the design notes.
 
 ## Pins
 
@@ -51,7 +51,7 @@ The model, agreement, dynamic-range and decimator rows are not built yet. The st
 | MODE, RST, CHOP | input | AVDD | doubled bias, reset (high), chopper enable (high) |
 | DOUT, DCLK | output | VDDL | bit stream (1 for a positive decision), valid at the rising edge of DCLK |
 
-Hold RST high for at least 8 clock cycles after power-up. The phase generator synchronises it to CLK and releases it at the start of p2, so the chopper always starts in the same state. CHOP low freezes the chopper in its straight state, for test only.
+Hold RST high while the supply comes up and for at least 8 clock cycles after. While reset is asserted the chopper is held in its straight state (A), both integrators' feedback capacitors are shorted, D is held low and the comparator stays precharged. Reset asserts as soon as RST rises; its end is taken from RST in a window of 2 to 4 ns just after each falling CLK edge (the end of p1), so it ends before p2 starts and the chopper always starts in the same state. CHOP low freezes the chopper in its straight state, for test only.
 
 ## Use
 
@@ -63,10 +63,10 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic
 | `make layout` | draws integrator one alone |
 | `make sim` | runs the modulator bench at the typical corner in both modes and prints its figures |
 | `make check` | runs `signoff run signoff/modulator.toml` and `signoff run signoff/integrator1.toml`, prints `signoff/pending` and runs the project's own tests; this is the command that CI runs |
-| `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (about 40 minutes on 2 cores), with logs in `build/crossings/`; not part of CI |
-| `make overload` | runs the whole modulator at 0.9 FS DC in both modes at tt and ss_cold, with its log in `build/crossings/`; not part of CI |
+| `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (`JOBS=4`: about 20 minutes), with logs in `build/crossings/`; not part of CI |
+| `make overload` | runs the whole modulator at 0.9 FS DC in both modes at tt and ss_cold (`JOBS=4`: about 15 minutes), with its log in `build/crossings/`; not part of CI |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason, which is the state of this first cut.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason; the modulator is OPEN until its model and decimator are built, and integrator one as drawn signs off with SIGNOFF PASS.
 
 ## Layout of the project
 
