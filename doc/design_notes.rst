@@ -62,7 +62,7 @@ Device count
 Chopper gates resolving in the supply ramp
    In the clean-clone CI run of commit edc95dc (gear at reltol 5e-4 and trtol 14) the offset run at ss_cold, mode 0, sample 2 stopped with "timestep too small" 0.465 us into the supply ramp, with AVDD at 1.40 V and the bias current not yet on. In a plain ngspice copy of that deck, CHA, CHAB, CHB and CHBB were the nodes that moved fastest over the last accepted points (CHB from 0.71 to 0.80 V and CHBB from 0.63 to 0.54 V). While P1 is low the two AOI gates that drive CHA and CHB are a cross-coupled pair, and P1 stays low until the clock starts, after the ramp, so nothing set their state during power-up: the pair resolved from its balanced state as the supply passed the devices' thresholds. The master latch was already defined, because RSTSB holds its input gate in reset.
 
-   RSTS now holds CHB low (MBR1) and cuts CHB's pull-up (MBR2, in series with MBP1), so the chopper is in state A from power-up on. That is the state that reset already set once the clock ran, so nothing changes after the first clock edge. MAR1 (held off) and MAR2 (always on) give CHA the same drain load and the same series device. With MBR2 and MAR2 at 7 um the slowest line edge grew from 1.38 to 1.52 ns at tt, and the chopper settled 0.33 ns later; at 14 um the edge is 1.39 ns at tt and 1.48 ns at ss_cold (``signoff sim signoff/modulator.toml phase_generator --corner tt,ss_cold``), and at 21 um RSTS, which drives the four gates, released 0.07 ns later again, so they are 14 um. The stopped deck, rerun with the new block, ran to its end (``signoff sim signoff/modulator.toml int1_offset --corner ss_cold --at mode=0 --samples 2``: 15.6 and 39.7 uV).
+   RSTS now holds CHB low (MBR1) and cuts CHB's pull-up (MBR2, in series with MBP1), so the chopper is in state A from power-up on. That is the state that reset already set once the clock ran, so nothing changes after the first clock edge. MAR1 (held off) and MAR2 (always on) give CHA the same drain load and the same series device. These sizes were chosen with the options of commit edc95dc (reltol 5e-4, trtol 14), on that commit with only the phase generator changed. With MBR2 and MAR2 at 7 um the slowest line edge grew from 1.38 to 1.52 ns at tt (``signoff sim signoff/modulator.toml phase_generator int1_step --corner tt,ss_cold,ff_hot``), and the chopper settled 0.33 ns later; at 14 um the edge is 1.39 ns at tt and 1.48 ns at ss_cold (``signoff sim signoff/modulator.toml phase_generator --corner tt,ss_cold``), and at 21 um RSTS, which drives the four gates, released 0.07 ns later again, so they are 14 um. MBR1 and MAR1 are 0.8/0.6 um like MBN1, since MBR1 only holds CHB low once its pull-up is cut. The stopped deck, rerun with the 7 um block, ran to its end (``signoff sim signoff/modulator.toml int1_offset --corner ss_cold --at mode=0 --samples 2``: 15.6 and 39.7 uV).
 
 First cut
 ~~~~~~~~~
@@ -118,6 +118,11 @@ Step read after the p1 switches opened
 
 Clock ahead of the supply
    With the stress probes extended to nodes past a rail, every block bench reported CLK 3.1 V above AVDD: the clock source started at 10 ns while the supply still ramped. A clock driven from the same supply can't do that, so the clock now starts once the supply is up, and every later event of a bench (reset, input steps, D) counts from the clock's start.
+
+   That change missed three decks that sign-off does not judge: the phase generator's bench (written beside the change), the comparator's and the overload deck, which had been copied from the modulator deck before it and had not followed it. The option batch at tt showed CLK 3.26 V past a rail in the phase generator's bench, and the crossings showed it in the comparator's (3.10 V) and overload (2.96 to 3.26 V) benches. All three now start the clock after the supply ramp, and the overload deck is again the modulator deck with only the input, the saved vectors and its stress probes changed. Their figures in this file are from the corrected decks.
+
+Crossing configuration behind the sign-off one
+   ``benches/crossings.toml`` still named integrator one's and integrator two's probe devices by instance name after the loop bench had moved to devices by model and nets, so every crossing loop run failed with "device 'xm0:p' is not TYPE:NET:GATE:NET" (the crossing run made before commit edc95dc, on the sources of commit d461e8f). Its loop commands now carry the same device lists as ``signoff/modulator.toml``; the two configurations cannot share them, because an included file would bring the other's corners, options and rows with it.
 
 Memory of the modulator bench
    With every node saved, one 280-cycle modulator run at reltol 1e-4 held 3.3 to 5.3 GB, and six of them at once ran the 24 GB machine out of memory, which killed the typical run in mode 0 (the last corner runs of the first cut). The long transient now saves only the five vectors that the figures need, and the bench reruns reset and the first 16 cycles with every node saved for the stress probes, so vgs_max and vds_max cover those cycles only. The offset bench does the same over its first 12 cycles.
@@ -217,7 +222,7 @@ Simulator options compared
    int1_step            settling within 0.6 ns, chopper margin within    22 to 35 s against 39 to 49 s
                         0.01 ns
    both loop benches    margins equal to the printed digits             equal
-   phase_generator      every time within 0.01 ns (plain ngspice copy    not compared
+   phase_generator      every time within 0.01 ns (plain ngspice copy    21.3 against 27.1 s
                         of the deck at tt, new phase generator)
    ===================  ==============================================  ==========================================
 
@@ -322,7 +327,7 @@ Bias bench
    The bias cell feeds both integrators, instantiated whole and held in reset in p1 through 200 Ohm lines. Only the diode-connected devices of each local bias stack carry the legs' current, so the held phase sets no current. The bench ramps the supply from 0 V and reads each leg at its cascode (ids of XMC1 to XMC4) over the last of 10 us, and the saturation margin (Vds - Vdsat) of the cascodes and mirrors that carry current at the end, the second mirror only in mode 1. In every run the legs' averages over 7 to 8 us and over 9 to 10 us agree to the printed digits (drift_na = 0), so the legs have settled.
 
 Results
-   The block benches ran with ``make crossings JOBS=4`` on commit a587ec2 (about 20 minutes beside the overload run), and the comparator bench again on commit 0d04bb4, whose deck starts the clock after the supply ramp (``signoff sim benches/crossings.toml comparator --corner tt,ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs -j 3``). Every bench used the sign-off options (gear, reltol 1e-4, trtol 28, KLU). The phase generator's figures at ss_cold and ff_hot come from ``signoff sim signoff/modulator.toml phase_generator --corner ss_cold,ff_hot`` on the same sources. Each figure is the worse of the two modes. No run of the block benches stopped.
+   The block benches ran with ``make crossings JOBS=4`` on commit a587ec2 (9 minutes beside the overload run), and the comparator bench again on commit 0d04bb4, whose deck starts the clock after the supply ramp (``signoff sim benches/crossings.toml comparator --corner tt,ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs -j 3``). Every bench used the sign-off options (gear, reltol 1e-4, trtol 28, KLU). The phase generator's figures at ss_cold and ff_hot come from ``signoff sim signoff/modulator.toml phase_generator --corner ss_cold,ff_hot`` on the same sources. Each figure is the worse of the two modes. No run of the block benches stopped.
 
    ============ ========== =========== ========== ========= ============ ==================
    Corner       Decision   Kickback    Kickback,  DOUT edge Wrong sign   Largest abs(Vgs),

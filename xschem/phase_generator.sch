@@ -473,7 +473,7 @@ C {lab_pin.sym} 2820 1730 2 0 {name=l321 lab=CHB}
 C {lab_pin.sym} 2780 1760 0 0 {name=l322 lab=RSTS}
 C {lab_pin.sym} 2820 1790 2 0 {name=l323 lab=AVSS}
 C {lab_pin.sym} 2820 1760 2 0 {name=l324 lab=AVSS}
-T {reset holds CHB low, so the chopper is in state A from power-up on, before the clock runs} 2890 1750 0 0 0.2 0.2 {}
+T {reset holds CHB low, so the chopper is in state A from power-up on, before the clock runs; 0.8/0.6 um as MBN1, as it only holds CHB once MBR2 has cut the pull-up} 2890 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1920 0 0 {name=MBR2 w=14u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1950 2 0 {name=l325 lab=CHB_R}
 C {lab_pin.sym} 2780 1920 0 0 {name=l326 lab=RSTS}

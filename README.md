@@ -63,8 +63,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic
 | `make layout` | draws integrator one alone |
 | `make sim` | runs the modulator bench at the typical corner in both modes and prints its figures |
 | `make check` | runs `signoff run signoff/modulator.toml` and `signoff run signoff/integrator1.toml`, prints `signoff/pending` and runs the project's own tests; this is the command that CI runs |
-| `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (`JOBS=4`: about 20 minutes), with logs in `build/crossings/`; not part of CI |
-| `make overload` | runs the whole modulator at 0.9 FS DC in both modes at tt and ss_cold (`JOBS=4`: about 15 minutes), with its log in `build/crossings/`; not part of CI |
+| `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (`JOBS=4`: 9 minutes on commit a587ec2, beside the overload run), with logs in `build/crossings/`; not part of CI |
+| `make overload` | runs the whole modulator at 0.9 FS DC in both modes at tt and ss_cold (`JOBS=4`: 18 minutes on commit 0d04bb4, where one of its four runs stopped early), with its log in `build/crossings/`; not part of CI |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason; the modulator is OPEN until its model and decimator are built, and integrator one as drawn signs off with SIGNOFF PASS.
 
