@@ -13,8 +13,11 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs
 OVERLOAD_CORNERS := tt,ss_cold
 JOBS ?= 2
+MODEL_OUT := build/model
+DROP ?= 0
+PIP := python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all layout sim check test clean crossings overload
+.PHONY: all layout sim check test plots clean crossings overload
 
 all: $(NETLISTS) $(STRESS) $(LAYOUT)
 
@@ -52,8 +55,19 @@ check: all
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# Run the Tcl and the Python tests even when one fails, and fail at the end if either did
 test:
-	tclsh tests/all.tcl
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	python3 -m pytest -v tests || status=1; \
+	exit $$status
+
+# Draw the datasheet's plots from the model bench's bit streams and sweeps
+plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || { echo "installing matplotlib"; $(PIP) matplotlib; }
+	python3 scripts/plots.py --drop $(DROP) --run "$$(git describe --always --dirty)" --out doc \
+	    --mode0-bits $(MODEL_OUT)/bits_mode0.txt --mode1-bits $(MODEL_OUT)/bits_mode1.txt \
+	    --mode0-sweep $(MODEL_OUT)/sweep_mode0.txt --mode1-sweep $(MODEL_OUT)/sweep_mode1.txt
 
 # Run each block's shortest bench at the crossings, and the comparator and bias also at tt.
 # Every bench runs even when one before it fails; the target fails at the end if any did.

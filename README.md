@@ -55,18 +55,33 @@ Hold RST high while the supply comes up and for at least 8 clock cycles after. W
 
 ## Use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice, Tcl and GNU make, and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Then:
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice, Tcl, GNU make and Python 3 with numpy and pytest (`.ci/run` installs the last two with pip when they are missing), and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Then:
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every schematic in `xschem/` into `build/netlist/` (simulation netlists, with wire loads where the cell is not drawn), draws integrator one into `build/layout/integrator1.gds` and writes the stress probes of each bench |
 | `make layout` | draws integrator one alone |
 | `make sim` | runs the modulator bench at the typical corner in both modes and prints its figures |
-| `make check` | runs `signoff run signoff/modulator.toml` and `signoff run signoff/integrator1.toml`, prints `signoff/pending` and runs the project's own tests; this is the command that CI runs |
+| `make check` | runs `signoff run signoff/modulator.toml` and `signoff run signoff/integrator1.toml`, prints `signoff/pending` and runs the project's own tests (`make test`, which runs `tclsh tests/all.tcl` and `python3 -m pytest -v tests` and fails if either fails); this is the command that CI runs |
 | `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (`JOBS=4`: 9 minutes on commit a587ec2, beside the overload run), with logs in `build/crossings/`; not part of CI |
 | `make overload` | runs the whole modulator at 0.9 FS DC in both modes at tt and ss_cold (`JOBS=4`: 18 minutes on commit 0d04bb4, where one of its four runs stopped early), with its log in `build/crossings/`; not part of CI |
+| `make plots` | draws the datasheet's plots into `doc/` (`spectrum_mode0.png`, `spectrum_mode1.png`, `sndr_sweep.png`) from the model bench's files in `build/model/` (`bits_mode0.txt`, `bits_mode1.txt`, `sweep_mode0.txt`, `sweep_mode1.txt`), with `DROP` leading bits dropped from each stream; it installs matplotlib with pip when it is missing, and it is not part of CI |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason; the modulator is OPEN until its model and decimator are built, and integrator one as drawn signs off with SIGNOFF PASS.
+
+### Spectrum of a bit stream
+
+`python3 scripts/spectrum.py FILE --fs 1.024e6 --tone-bin K` prints the figures of a bit stream as `name = number` lines. The file holds one bit a line (1 for +VREF, 0 for -VREF), and lines that begin with # are skipped. After `--drop` leading bits, and cut to `--length` bits if you give it, the stream must be a power of two of at least 65,536 bits. The tone must lie exactly on a bin, and `--choose-bin HZ --length N` gives the odd bin nearest to a frequency. The band defaults to fs/512. A periodic Hann window is used, so the tone fills three bins. The three lowest bins are left out as DC.
+
+| Figure | Meaning |
+|---|---|
+| signal_dbfs | power of the tone's three bins against a full-scale sine of 1.0 V peak (0.5 V^2) |
+| noise_dbfs | power of the rest of the band, noise and distortion, against the same full scale |
+| sndr_db | signal over that noise and distortion |
+| dr_db | full-scale sine power over that noise and distortion |
+| mean | mean of the +/-1 stream |
+
+`scripts/plots.py` reads the same bit stream files and sweep files of two columns (input amplitude in dBFS, SNDR in dB). It takes the strongest bin in the band as the tone. It prints the name passed with `--run` on every plot, and writes its own name and its input files into each PNG's text chunks.
 
 ## Layout of the project
 
@@ -76,7 +91,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | `netlist/` | the hand-written top netlist `modulator` |
 | `layout/` | the Magic script that draws integrator one |
 | `benches/` | ngspice decks, the loop-gain bench, and the Tcl measurements that turn waveforms into figures |
-| `scripts/` | the generator of each bench's stress probes (largest abs(Vgs) and abs(Vds) of every MOS device), and the script that renders the layout picture (`$PYTHON_EXE scripts/render_layout.py`, after `make layout`) |
+| `scripts/` | the generator of each bench's stress probes (largest abs(Vgs) and abs(Vds) of every MOS device), the script that renders the layout picture (`$PYTHON_EXE scripts/render_layout.py`, after `make layout`), the spectrum of a bit stream (`spectrum.py`) and the datasheet's plots (`plots.py`) |
 | `signoff/` | the sign-off configurations (the modulator, and integrator one as drawn), the copies of the locked limits, and the open items |
-| `tests/` | tests of the measurement code and of the loop bench's probe finder, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, of the loop bench's probe finder and of the bit stream's spectrum (with an ideal second-order loop in `ideal_loop.py`), with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the layout picture |
