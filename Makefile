@@ -13,8 +13,8 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs
 OVERLOAD_CORNERS := tt,ss_cold
 JOBS ?= 2
-MODEL_OUT := build/model
-DROP ?= 0
+MODEL_OUT := build/signoff/modulator/spec/model
+DROP ?= 1024
 PIP := python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
 .PHONY: all layout sim check test plots clean crossings overload
@@ -66,8 +66,8 @@ test:
 plots:
 	@python3 -c 'import matplotlib' 2>/dev/null || { echo "installing matplotlib"; $(PIP) matplotlib; }
 	python3 scripts/plots.py --drop $(DROP) --run "$$(git describe --always --dirty)" --out doc \
-	    --mode0-bits $(MODEL_OUT)/bits_mode0.txt --mode1-bits $(MODEL_OUT)/bits_mode1.txt \
-	    --mode0-sweep $(MODEL_OUT)/sweep_mode0.txt --mode1-sweep $(MODEL_OUT)/sweep_mode1.txt
+	    --mode0-bits $(MODEL_OUT)/tt_mode_0/bits_m6.txt --mode1-bits $(MODEL_OUT)/tt_mode_1/bits_m6.txt \
+	    --mode0-sweep $(MODEL_OUT)/tt_mode_0/sweep.txt --mode1-sweep $(MODEL_OUT)/tt_mode_1/sweep.txt
 
 # Run each block's shortest bench at the crossings, and the comparator and bias also at tt.
 # Every bench runs even when one before it fails; the target fails at the end if any did.
