@@ -67,7 +67,8 @@ plots:
 	@python3 -c 'import matplotlib' 2>/dev/null || { echo "installing matplotlib"; $(PIP) matplotlib; }
 	python3 scripts/plots.py --drop $(DROP) --run "$$(git describe --always --dirty)" --out doc \
 	    --mode0-bits $(MODEL_OUT)/tt_mode_0/bits_m6.txt --mode1-bits $(MODEL_OUT)/tt_mode_1/bits_m6.txt \
-	    --mode0-sweep $(MODEL_OUT)/tt_mode_0/sweep.txt --mode1-sweep $(MODEL_OUT)/tt_mode_1/sweep.txt
+	    --mode0-sweep $(MODEL_OUT)/tt_mode_0/sweep.txt --mode1-sweep $(MODEL_OUT)/tt_mode_1/sweep.txt \
+	    --step build/signoff/modulator/spec/int1_step/tt_mode_1_temp_27/int1_step.txt
 
 # Run each block's shortest bench at the crossings, and the comparator and bias also at tt.
 # Every bench runs even when one before it fails; the target fails at the end if any did.

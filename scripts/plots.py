@@ -167,12 +167,58 @@ def plot_sweep(sweeps, out, run):
     finish(figure, os.path.join(out, "sndr_sweep.png"), run, [path for mode, path in sweeps])
 
 
+def read_columns(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames"""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PlotError("cannot read %s: %s" % (path, error))
+    if not names or len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise PlotError("%s is not a table of %d columns" % (path, len(names)))
+    try:
+        values = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise PlotError("%s holds a value that is not a number" % path)
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def plot_step(path, out, run):
+    """Integrator one's differential output through its two steps, with the integration phase shaded"""
+    columns = read_columns(path)
+    for name in ("time", "v(v1p)", "v(v1n)", "v(p2)", "v(avdd)"):
+        if name not in columns:
+            raise PlotError("%s has no column %s" % (path, name))
+    time = columns["time"]
+    output = columns["v(v1p)"] - columns["v(v1n)"]
+    integrating = columns["v(p2)"] > 0.5 * columns["v(avdd)"]
+    starts = numpy.flatnonzero(numpy.diff(integrating.astype(int)) == 1)
+    if len(starts) < 2:
+        raise PlotError("%s holds fewer than two integration phases" % path)
+    first = time[starts[-2]] - 0.2e-6
+    shown = time >= first
+    figure, axes = pyplot.subplots(figsize=(WIDTH, HEIGHT))
+    axes.plot((time[shown] - first) * 1e9, output[shown], linewidth=1, label="v1, differential")
+    axes.fill_between((time[shown] - first) * 1e9, output[shown].min(), output[shown].max(),
+                      where=integrating[shown], color="0.9", label="integration phase (p2)")
+    axes.set_xlabel("Time (ns)")
+    axes.set_ylabel("Output (V)")
+    axes.set_title("Integrator one, extracted: 0.5 V steps in chopper states A and B")
+    axes.grid(True, linewidth=0.3, color="0.8")
+    axes.legend(loc="best", fontsize=9)
+    figure.tight_layout()
+    print("step: %s, output %.4f to %.4f V" % (path, output[shown].min(), output[shown].max()))
+    finish(figure, os.path.join(out, "int1_step.png"), run, [path])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's spectrum and SNDR sweep plots.",
                                      epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
     for mode in RATES:
         parser.add_argument("--mode%d-bits" % mode, metavar="FILE", help="bit stream file of mode %d" % mode)
         parser.add_argument("--mode%d-sweep" % mode, metavar="FILE", help="sweep file of mode %d" % mode)
+    parser.add_argument("--step", metavar="FILE", help="int1_step bench record of integrator one")
     parser.add_argument("--drop", type=int, default=0, help="leading bits to drop from each bit stream")
     parser.add_argument("--run", default="", help="name of the run that made the inputs, printed on each plot")
     parser.add_argument("--out", default="doc", help="folder of the PNGs (default doc)")
@@ -182,7 +228,7 @@ def main(argv=None):
     streams = [(mode, path) for mode, path in streams if path]
     sweeps = [(mode, getattr(arguments, "mode%d_sweep" % mode)) for mode in RATES]
     sweeps = [(mode, path) for mode, path in sweeps if path]
-    if not streams and not sweeps:
+    if not streams and not sweeps and not arguments.step:
         parser.error("give at least one bit stream or sweep file")
 
     try:
@@ -191,6 +237,8 @@ def main(argv=None):
             plot_spectrum(mode, path, arguments.drop, arguments.out, arguments.run)
         if sweeps:
             plot_sweep(sweeps, arguments.out, arguments.run)
+        if arguments.step:
+            plot_step(arguments.step, arguments.out, arguments.run)
     except (PlotError, spectrum.SpectrumError) as error:
         print("plots: error: %s" % error, file=sys.stderr)
         return 1
