@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ff_wcs,ss_bcs
 OVERLOAD_CORNERS := tt,ss_cold
 JOBS ?= 2
 
-.PHONY: all layout sim check test clean crossings overload
+.PHONY: all layout sim check test clean crossings overload decimator flow
 
 all: $(NETLISTS) $(STRESS) $(LAYOUT)
 
@@ -54,6 +54,14 @@ check: all
 
 test:
 	tclsh tests/all.tcl
+
+# Run the decimator's bench in Icarus and Verilator, with its work in build/decimator_tb
+decimator:
+	tclsh benches/decimator_tb.tcl
+
+# Take the decimator from RTL to a routed block (about 2 minutes), with its work in build/decimator_flow
+flow:
+	tclsh flow/decimator.tcl
 
 # Run each block's shortest bench at the crossings, and the comparator and bias also at tt.
 # Every bench runs even when one before it fails; the target fails at the end if any did.
