@@ -12,13 +12,13 @@ module decimator_tb;
     localparam real FAST_HALF = 244.140625;
     localparam real PI = 3.14159265358979;
 
-    typedef enum int {ZERO, ONE, ALTERNATE, OVERLOAD, RANDOM, LOOP} source_t;
+    typedef enum int {ZERO, ONE, ALTERNATE, OVERLOAD, RANDOM, MODEL} source_t;
 
     logic        dclk = 1'b0;
     logic        rst = 1'b1;
     logic        pattern = 1'b0;
     logic        din;
-    logic        loop_bit;
+    logic        model_bit;
     logic [24:0] word;
     logic        strobe;
     logic        fast = 1'b0;
@@ -45,17 +45,17 @@ module decimator_tb;
         .strobe(strobe)
     );
 
-    // The loop decides on the falling edge, so its bit is steady at the rising edge
-    ideal_loop loop (
+    // The model decides on the falling edge, so its bit is steady at the rising edge
+    modulator_model model (
         .clk(~dclk),
         .rst(rst),
         .u(u),
-        .d(loop_bit),
+        .d(model_bit),
         .v1(v1),
         .v2(v2)
     );
 
-    assign din = (source == LOOP) ? loop_bit : pattern;
+    assign din = (source == MODEL) ? model_bit : pattern;
 
     // Run the bit clock at the slow or the fast rate
     always begin
@@ -196,10 +196,10 @@ module decimator_tb;
         run_stream("random_fast", RANDOM, 48, 0.0, 0.0);
         fast = 1'b0;
 
-        run_stream("loop_sine", LOOP, 48, 0.0, 0.5);
-        run_stream("loop_dc_zero", LOOP, 16, 0.0, 0.0);
-        run_stream("loop_dc_positive", LOOP, 16, 0.5, 0.0);
-        run_stream("loop_dc_negative", LOOP, 16, -0.7, 0.0);
+        run_stream("model_sine", MODEL, 48, 0.0, 0.5);
+        run_stream("model_dc_zero", MODEL, 16, 0.0, 0.0);
+        run_stream("model_dc_positive", MODEL, 16, 0.5, 0.0);
+        run_stream("model_dc_negative", MODEL, 16, -0.7, 0.0);
 
         $display("decimator_tb: %0d words checked, %0d failures", total_words, failures);
         $display("RESULT failures %0d", failures);

@@ -11,7 +11,7 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file mkdir $work
 
 set design [list rtl/decimator.sv]
-set bench [list benches/ideal_loop.sv benches/decimator_tb.sv]
+set bench [list model/modulator.sv benches/decimator_tb.sv]
 
 proc fail {message} {
     puts "decimator_tb: error: $message"
