@@ -17,7 +17,7 @@ MODEL_OUT := build/signoff/modulator/spec/model
 DROP ?= 1024
 PIP := python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all layout sim check test plots clean crossings overload
+.PHONY: all layout sim check test plots clean crossings overload decimator flow
 
 all: $(NETLISTS) $(STRESS) $(LAYOUT)
 
@@ -69,6 +69,14 @@ plots:
 	    --mode0-bits $(MODEL_OUT)/tt_mode_0/bits_m6.txt --mode1-bits $(MODEL_OUT)/tt_mode_1/bits_m6.txt \
 	    --mode0-sweep $(MODEL_OUT)/tt_mode_0/sweep.txt --mode1-sweep $(MODEL_OUT)/tt_mode_1/sweep.txt \
 	    --step build/signoff/modulator/spec/int1_step/tt_mode_1_temp_27/int1_step.txt
+
+# Run the decimator's bench in Icarus and Verilator, with its work in build/decimator_tb
+decimator:
+	tclsh benches/decimator_tb.tcl
+
+# Take the decimator from RTL to a routed block (about 2 minutes), with its work in build/decimator_flow
+flow:
+	tclsh flow/decimator.tcl
 
 # Run each block's shortest bench at the crossings, and the comparator and bias also at tt.
 # Every bench runs even when one before it fails; the target fails at the end if any did.
