@@ -95,3 +95,23 @@ proc modelsim::extremes {output name} {
     }
     return [list $low1 $high1 $low2 $high2]
 }
+
+# Least-squares fit of y = a x1 + b x2
+proc modelsim::fit2 {x1 x2 y} {
+    if {[llength $x1] != [llength $y] || [llength $x2] != [llength $y]} {
+        error "the weight fit needs lists of equal length"
+    }
+    set s11 0.0; set s12 0.0; set s22 0.0; set t1 0.0; set t2 0.0
+    foreach a $x1 b $x2 c $y {
+        set s11 [expr {$s11 + $a * $a}]
+        set s12 [expr {$s12 + $a * $b}]
+        set s22 [expr {$s22 + $b * $b}]
+        set t1 [expr {$t1 + $a * $c}]
+        set t2 [expr {$t2 + $b * $c}]
+    }
+    set det [expr {$s11 * $s22 - $s12 * $s12}]
+    if {abs($det) < 1e-12} {
+        error "the weight fit is singular"
+    }
+    return [list [expr {($t1 * $s22 - $t2 * $s12) / $det}] [expr {($t2 * $s11 - $t1 * $s12) / $det}]]
+}

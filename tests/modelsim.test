@@ -64,3 +64,25 @@ test extremes-read {both states' ranges from the testbench line} -body {
 test extremes-missing {output without the line fails} -body {
     modelsim::extremes "done: 10 bits in bits.txt" record
 } -returnCodes error -match glob -result {no record extremes*}
+
+test fit-known {weights of 0.25 and -0.25 from exact steps} -body {
+    set inputs {0.5 -1 0.5 1 -1}
+    set bits {-1 -1 1 1 1}
+    set steps [lmap u $inputs d $bits {expr {0.25 * $u - 0.25 * $d}}]
+    lmap value [modelsim::fit2 $inputs $bits $steps] {format %.6f $value}
+} -result {0.250000 -0.250000}
+
+test fit-order {the two weights come back in the order of their inputs} -body {
+    set inputs {0.5 -1 0.5 1 -1}
+    set bits {-1 -1 1 1 1}
+    set steps [lmap u $inputs d $bits {expr {0.5 * $u + 0.125 * $d}}]
+    lmap value [modelsim::fit2 $bits $inputs $steps] {format %.6f $value}
+} -result {0.125000 0.500000}
+
+test fit-singular {inputs that move together leave the fit undecided, which fails} -body {
+    modelsim::fit2 {1 -1 1} {1 -1 1} {0.5 -0.5 0.5}
+} -returnCodes error -match glob -result {*singular}
+
+test fit-lengths {lists of unequal length fail} -body {
+    modelsim::fit2 {1 -1} {1 1 1} {0.5 -0.5 0.5}
+} -returnCodes error -match glob -result {*equal length}
