@@ -247,6 +247,9 @@ CI wall time
 
    The sum, 13,255 s, is 1,657 s over 8 cores, and the longest run is 815 s, so a machine with half the cores would take about an hour. Before and after for the two figures that the work on cost followed: the offset bench went from 848 + 324 points and 7.4 s a cycle (first cut, 24 cycles at tt) to 242 + 63 points and 1.42 s a cycle; the phase generator alone went from 875 + 336 points and 3.24 s a cycle (first cut, 28 cycles at tt) to 363 + 106 points and 0.76 s a cycle (the present block at trtol 28, a plain ngspice copy of the bench at tt, mode 0, beside five other runs; 552 + 179 points and 0.97 s a cycle at trtol 7 in the same conditions).
 
+CI wall time with the model and the decimator
+   The clean-clone run of ``.ci/run`` on commit 3e2c2f9, the first with the model, the agreement and the decimator, took 59 minutes (3,524 s) on 8 cores and passed: tests about 1 minute, the integrator1 configuration about 1.5 minutes, the modulator's rows 2,731 s and its three faults 706 s. The modulator bench's runs now take 1,073 to 1,244 s each (the transistor deck and the quick block simulations), against 692 to 815 s before, well under the bench's 60 minutes with a third to spare. The model bench's six runs took 215 to 248 s each, the decimator's bench 11 s and its flow 150 s. The fault on integrator two's DAC reruns the model bench at all six corners and modes, and with the other two faults it takes 12 minutes after the rows. The run is within the 60 minutes that the work allows but over the 45 minutes aimed at. The levers, not yet taken: the modulator bench's quick set repeats the 34-cycle weights transient that the model bench also runs (benches share no results), the comparator's ramp (54 cycles, 50 s) can be shortened at the same resolution, and the offset bench remains the largest sum (36 runs, about 7,000 s).
+
 Operating point of the switched-capacitor benches
    The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns (1 us in the modulator and offset benches, which stalled on the faster rise at reltol 1e-3) while reset is held, so the operating point is the unpowered circuit.
 
@@ -876,3 +879,103 @@ Clock lines that reached one output
         - 2 minutes 44 s
 
    The balance costs wiring. Tracks of mirrored twins and of the clock lines now reach across the cell, and most trunks of the clock and logic lines lie beyond the rows at the cell's edges. The wiring rose from 2,303 to 3,549 fF, on OUTP from 203 to 259 fF, on OUTN from 243 to 295 fF, on FOLDA from 58 to 102 fF and on FOLDB from 77 to 107 fF. The area grew from 54,230 to 57,434 um2, and int1_pm_dm moved from 90.3 to 89.7 degrees at its worst point.
+
+Real-number model
+-----------------
+
+The model (``model/modulator.sv``) is the loop of two delaying integrators and a comparator, one update a rising clock edge. Both integrators take the bit held from the last decision, and then the comparator decides on the new v2:
+
+.. code-block:: text
+
+   v1[n+1] = clip1(leak1 v1[n] + S1(w_in1 (u[n] + e1[n]) + w_dac1 d[n]))
+   v2[n+1] = clip2(leak2 v2[n] + S2(w_in2 (v1[n] + e2[n]) + w_dac2 d[n]))
+   d[n+1]  = +1 if v2[n+1] > comp_offset - d[n] comp_hyst / 2, else -1
+
+S is the step reached in the integration phase (half a period less 10 ns): a slew at slew1 or slew2, then exponential settling with the time constant that leaves settle1 or settle2 of the step at the phase's end. The weights are read at the end of the phase, so the model divides them by (1 - settle) before it applies S. clip holds each state at its measured swing. e1 and e2 are seeded normal sequences (xorshift64* and Box-Muller, written out in the model, so Icarus and Verilator give the same bits) of rms noise1 and noise2. Reset clears both states and holds d at -1, as the transistors hold D low, so the model's first bit after reset is the transistors' first counted bit. With the transistors' records of the landed CI run (a587ec2), the ideal model's 128 bits after each reset equal the transistors' bit for bit at +0.5 V in every corner and mode. At -0.5 V the ideal loop puts v2 at exactly 0 on every eighth decision, so there the transistors' own tiny errors choose the bit (-0.484 at tt and ss_cold, -0.500 at ff_hot in mode 1).
+
+``benches/blocks.tcl`` measures every parameter at the bench's corner and prints its source (extracted for integrator one, schematic for the rest). It fails when integrator one's netlist is not the extracted one, unless ``-schematic`` is given for a comparison run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Parameters
+     - Block simulation
+     - tt, mode 0 (run below)
+   * - w_in1, w_dac1, w_in2, w_dac2
+     - one transient of bias, phase generator and both integrators, D from a source: eight cycles with both states within 0.9 V, least-squares fit of each state's settled step against u and d (v1 and d for integrator two)
+     - 0.25025, -0.25030, 0.50093, -0.25081
+   * - swing1, swing2
+     - the same transient, 12 cycles that drive both states to the positive rail and 16 to the negative one; the smaller magnitude
+     - 3.062 V, 3.063 V
+   * - settle1, settle2, slew1, slew2
+     - the largest fitted step: error still to come at the phase's end, extrapolated as an exponential from the last two tenths of a period; largest slope in the phase
+     - 8.8e-6, 7.2e-5; 255 and 358 V/us
+   * - leak1, leak2
+     - loop gain T0 at 1 kHz from the loop bench (``benches/loop.tcl``, the worse chopper state), leak = 1 - (1 - beta)/T0 with beta from the weights
+     - 0.999963, 0.999773
+   * - comp_offset, comp_hyst
+     - comparator with the phase generator, input from integrator two's output impedance, a ramp of +/-1 mV over 24 cycles up and 24 down
+     - -0.4 nV, -99 uV
+   * - noise1, noise2
+     - an estimate: kT/C of the sampling capacitors (cap_cmim read from the netlist, the unit's value from a run at the corner) in both phases and both sides, plus the OTA's density from .noise in the integration phase at fs/2, referred to its input and sampled over pi/2 times the loop crossing
+     - 178 uV, 309 uV rms a sample
+
+The comparator's trip points sit within one ramp step (83 uV) of zero, rising and falling, and their difference reads as a hysteresis of -99 uV, which is the resolution of the ramp and not a property of the latch. Its effect on the loop is below the noise. Integrator one's noise is about equal parts kT/C (128 uV) and OTA (123 uV at the virtual ground) at tt. Flicker noise is left out, because the chopper moves integrator one's to fs/2, and integrator two's is shaped by the first integrator's gain.
+
+The model bench (``benches/model.tcl``) runs the block simulations, then the model in Icarus: a 578 Hz tone (bin 37 of 65,536 at 1.024 MHz, 1,156 Hz in mode 1) at eight amplitudes from -60 dBFS to 0.85 FS, each 65,536 bits after 1,024 that are dropped, with a fixed seed a record. ``scripts/spectrum.py`` gives SNDR, and dr_db comes from the -60 dBFS record. The bench then holds 0.9 FS DC for 8,192 cycles and returns to the -6 dBFS tone, and prints the state extremes and the cycles until both states stay within 5 % of that tone's own extremes.
+
+Model runs of commit 3e2c2f9 (``signoff sim signoff/modulator.toml model``, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner, mode
+     - dr_db
+     - sndr_peak_db
+     - at 0.85 FS
+     - v2 peak, 0.85 FS
+     - v2 peak, 0.9 FS DC
+     - recovery
+   * - tt, 0
+     - 95.8
+     - 89.9 (-3 dBFS)
+     - 84.8
+     - 1.12 V
+     - 1.37 V
+     - 0 cycles
+   * - ss_cold, 1
+     - 95.2
+     - 90.0 (-3 dBFS)
+     - 84.8
+     - 1.02 V
+     - 1.36 V
+     - 4 cycles
+   * - ff_hot, 1
+     - 94.3
+     - 89.0 (-3 dBFS)
+     - 84.4
+     - 0.95 V
+     - 1.48 V
+     - 0 cycles
+
+The swing of both integrators (about 3 V differential) is well above the states reached at 0.9 FS DC, so the model never clips there and recovers within a few cycles.
+
+Cost of the model runs
+   A model run took about 3 minutes at tt beside two others: the weights transient 95 s (34 cycles, 2.8 s a cycle), the comparator 50 s (54 cycles), the two loop benches and the noise runs about 20 s, and the model's nine records in Icarus about 20 s. The modulator bench adds the quick set (no noise runs) to its transistor run, about 2.5 minutes on top of its 12 to 14 minutes. The fault on integrator two's DAC reruns the model bench at every corner and mode.
+
+Failures of the block simulations
+   The first weights deck stopped at 25.6 ns with "timestep too small" on IBIAS, with supplies that rose over 200 ns and a 20 ns print step. The deck now rises over 1 us, as the modulator deck does. Its first drive sequence (11 cycles up, 5 down) left v2 at +0.69 V, short of its rail, so the swing read 0.69 V. It now gives 12 cycles up and 16 down, which take both states to both rails at every corner. The first settling error compared the end of the phase with the state just before the next one, which holds the p2 switches' charge injection and integrator two's sampling (0.23 % at tt). The error is now extrapolated inside the phase. The first noise deck gave VREFN no AC value and read the density with a measure on the noise plot, which ngspice refuses. The first noise estimate referred the OTA's noise at the output through the signal gain, which counts the noise that the next cycle does not integrate, and came out at 730 uV a sample at ff_hot. The estimate now samples the OTA's own input noise at the virtual ground. The modulator bench first counted two "Total analysis time" lines, but its deck's second transient (the stress rerun) prints none.
+
+Agreement
+   The modulator bench runs the transistor deck as before, then the quick set of block simulations at the same corner, and the model from reset at +0.5 V and -0.5 V for 128 bits without noise, because the transistors make none in transient. Before CI, the model with each corner's parameters from the runs above was set against the transistors' records of the landed CI run: agree_pos 0 at every corner, agree_neg 0 at tt and ss_cold and +0.016 at ff_hot in mode 1, where the transistors' tie at v2 = 0 falls the other way.
+
+Sinc3 decimator
+---------------
+
+``rtl/decimator.sv`` is a Hogenauer sinc3 decimator by 256: three 25-bit integrators at the bit rate, and three combs of one delay at the word rate. The arithmetic is modulo 2^25, and the word is exact because the full DC gain, 2^24, fits in 25 bits. The reset is asynchronous, active high, and clears every register. A word covers the bits up to three clock edges before the strobe, the integrators' pipeline.
+
+``benches/decimator_tb.sv`` feeds the decimator constant, alternating, overload and seeded pseudo-random streams, and streams of the model (a 0.5 V sine and DC of 0, +0.5 and -0.7 V), and compares every word with a direct sinc3 FIR over the recorded bits. Strobe timing and missing words count as failures. It runs in Icarus and in Verilator, which starts from random register contents with a fixed seed. ``benches/decimator_reset_tb.sv`` starts clock, input and reset unknown in Icarus and checks every word and strobe bit from the reset through four words after it. The planted comb-delay fault (``tests/faults/comb_delay.patch``) gave 344 failing words, 172 in each simulator, in a copy of the tree.
+
+``flow/decimator.tcl`` runs the kit's stock OpenROAD flow with the slow and fast corners, the fast mode's clock (488.28 ns) and a 5 % early and late derate, then times the routed block in OpenROAD at each corner alone. The run of commit 62a448b (``signoff sim signoff/modulator.toml decimator_tb decimator_flow``): 194 words checked in each simulator with no failure, no unknown output bit, setup slack 238.97 ns (slow corner), hold slack 0.101 ns (fast corner), no routing DRC, antenna or unrouted net, 1,588 cells and 21,842 um2, 111 s of flow on 2 cores. The flow reads one parasitics file from the kit's single rule set at both corners, common clock path pessimism is not removed, and the port budgets (DOUT and RST anywhere in the first half of the bit, outputs within 20 % of it) are the project's own choice, since the specification sets none. The hold slack is the strobe output against a minimum output delay of 0, after the flow's hold margin of 0.1 ns.

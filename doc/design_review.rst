@@ -81,8 +81,8 @@ Second review
    * - S1
      - The dynamic-range row is to be judged on parameters from extracted blocks, but the plan's model takes the schematic's. Layout that adds 300 fF to each virtual ground would change noise, feedback factor and weights while ``model_dr`` stayed green.
      - medium
-     - Not built yet. Once integrator one is drawn, the model bench must simulate its extracted netlist at each corner for weights, gain, swing, settling and noise, fail when that netlist is missing, and print where each parameter came from.
-     - pending (model)
+     - The model bench simulates integrator one's extracted netlist at each corner for weights, gain, swing, settling and noise, fails when that netlist is missing, and prints the source of every parameter. The case was run both ways at ff_hot in mode 1 on commit 3e2c2f9: with integrator one's schematic (``-schematic``, outside CI) the OTA's sampled noise read 193 uV a sample against 146 uV extracted, its crossing being higher, and dr_db 92.98 dB against 94.28 dB extracted. Slew (1,044 against 317 V/us) and settling error (3.5e-5 against 1.7e-8) moved too, the weights by less than 0.001.
+     - model_dr at every corner and mode, parameters from the extracted integrator one
 
 Review of the first cut
 -----------------------

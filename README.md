@@ -11,7 +11,7 @@ alphachop is hard IP for a pressure-sensor chip in IHP SG13G2: a fully different
  CLK, RST, CHOP --> [ phase_generator ] --> p1, p1d, p2, p2d, chopper states, synchronised reset
 ```
 
-The OTA of integrator one is chopped at its inputs and at its core outputs, so its offset and flicker noise move to fs/2, where the loop and the decimator remove them. The sinc3 decimator and the real-number model are not built yet (see the open items below).
+The OTA of integrator one is chopped at its inputs and at its core outputs, so its offset and flicker noise move to fs/2, where the loop and the decimator remove them. A real-number SystemVerilog model of the loop takes its parameters from block simulations at each corner, and a sinc3 decimator by 256 on sg13g2_stdcell turns the bit stream into 25-bit words at 4 or 8 kS/s. The user's guide with the electrical table at both speeds is [doc/datasheet.rst](doc/datasheet.rst).
 
 Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 181.5 x 316.4 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
 
@@ -19,23 +19,27 @@ Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which pl
 
 ## Results
 
-The figures below come from one run, `.ci/run` (the whole `make check`) on a clean clone of commit a587ec2, which took 32 minutes (1,925 s) on 8 cores. Integrator one is simulated from its extracted layout in every bench that holds it (modulator, start-up, int1_step, int1_offset, int1_loop); the other blocks from their schematics. The tables that `signoff run` leaves in `build/signoff/modulator/spec/table.md` and `values.csv` hold the figures of the current sources.
+The figures below come from one run, `.ci/run` (the whole `make check`) on a clean clone of commit 3e2c2f9 on 8 cores. Integrator one is simulated from its extracted layout in every bench that holds it (modulator, start-up, int1_step, int1_offset, int1_loop, and the model's block simulations); the other blocks from their schematics. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of each figure, and `signoff run` leaves every figure of the current sources in `build/signoff/modulator/spec/table.md` and `values.csv`.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
+| model_dr | 90 dB | 94.3 to 96.4 dB over the three corners and both modes, least at ff_hot in mode 1 (met) | model, parameters from block simulations with integrator one extracted |
+| model_sndr_peak (stretch) | 86 dB | 89.0 to 91.1 dB, at -3 dBFS (met) | model |
+| agree_pos, agree_neg | +/-0.03 | 0 at every corner and mode; +0.016 at ff_hot in mode 1 at -0.5 V, where the transistors' decision on v2 = 0 falls the other way (met) | model against extracted |
 | mean_pos, mean_neg (with their typical-only twins) | +/-0.5 within 0.04 | +0.500 in all six runs; -0.484 in five, -0.500 at ff_hot in mode 1 (met) | integrator one extracted |
 | power_slow, power_fast (tt, 3.3 V) | 1.0 mW, 1.9 mW | 0.477 mW and 0.914 mW (met); 0.426 and 0.818 mW at ss_cold, 3.0 V; 0.528 and 1.012 mW at ff_hot, 3.6 V | integrator one extracted |
-| int1_settle_slow (mode 0) | 400 ns | 114.5 to 181.9 ns over the three corners at -40, 27 and 85 C, worst at ss_cold, 85 C (met) | extracted |
-| int1_settle_fast (mode 1) | 200 ns | 67.3 to 124.0 ns over the same points (met) | extracted |
-| int1_chopper_break | 0 ns | 1.64 to 4.28 ns, least at ff_hot in mode 1 at -40 C (met) | extracted |
-| int1_pm_dm, int1_pm_cm | 55 degrees | 89.7 degrees (ss_cold, mode 1, 85 C) and 91.8 degrees (ff_hot, mode 0, -40 C) at the worst points, worse chopper state (met); the same in `signoff/integrator1.toml`, with DRC clean and LVS matched | extracted |
+| int1_settle_slow, int1_settle_fast | 400 ns, 200 ns | 114.5 to 181.9 ns and 67.3 to 124.0 ns over the three corners at -40, 27 and 85 C, worst at ss_cold, 85 C (met) | extracted |
+| int1_chopper_break | 0 ns | 1.64 to 4.28 ns (met) | extracted |
+| int1_pm_dm, int1_pm_cm | 55 degrees | 89.7 and 91.8 degrees at the worst points (met); the same in `signoff/integrator1.toml`, with DRC clean and LVS matched | extracted |
 | int2_pm_dm, int2_pm_cm | 55 degrees | 89.5 and 85.8 degrees at ff_hot, mode 0, -40 C (met) | schematic |
-| int1_offset (6 mismatch samples a corner and mode) | +/-250 uV | +1.4 to +61.4 uV at tt, -7.0 to +46.9 uV at ss_cold, -20.9 to +64.1 uV at ff_hot (met) | extracted |
-| int1_offset_stretch | +/-50 uV (stretch) | missed by 4 of 36 samples (52.6 and 61.4 uV at tt, 58.7 and 64.1 uV at ff_hot), worst at ff_hot in mode 1 | extracted |
-| startup | 16 cycles | 5 or 6 cycles in all twelve runs; output common modes 7.6 to 23.2 mV (integrator one) and -3.9 to -5.5 mV (integrator two) from VCM at the end (met) | integrator one extracted |
-| largest abs(Vgs), abs(Vds) while conducting | none (printed) | 3.82 V and 4.32 V in the modulator bench at ff_hot, 3.6 V; 3.50 V and 4.02 V at tt, 3.3 V (see the design notes on the DAC gate's series node) | integrator one extracted |
+| int1_offset (6 mismatch samples a corner and mode) | +/-250 uV | -20.9 to +64.1 uV (met) | extracted |
+| int1_offset_stretch | +/-50 uV (stretch) | missed by 4 of 36 samples, worst +64.1 uV at ff_hot in mode 1 | extracted |
+| startup | 16 cycles | 5 or 6 cycles in all twelve runs (met) | integrator one extracted |
+| decimator_bench, decimator_reset | 0 | no failing word in Icarus or Verilator, no unknown output bit after reset (met) | RTL |
+| decimator_setup, decimator_hold, decimator_route | 0 ns, 0 ns, 0 | 238.97 ns, 0.101 ns, no violation; 1,588 cells, 21,842 um2 (met) | routed block, slow and fast corners |
+| largest abs(Vgs), abs(Vds) while conducting | none (printed) | 3.82 V and 4.32 V at ff_hot, 3.6 V; 3.50 V and 4.02 V at tt, 3.3 V (see the datasheet's overstress statement) | integrator one extracted |
 
-The model, agreement, dynamic-range and decimator rows are not built yet and stand in `signoff/pending`. The stretch rows gate nothing. The crossings of the ranges (`make crossings`, `make overload`) are in the design notes.
+The stretch rows gate nothing. The model's noise is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. The crossings of the ranges (`make crossings`, `make overload`) are in the design notes.
 
 ## Pins
 
@@ -55,7 +59,7 @@ Hold RST high while the supply comes up and for at least 8 clock cycles after. W
 
 ## Use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice, Tcl, GNU make and Python 3 with numpy and pytest (`.ci/run` installs the last two with pip when they are missing), and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Then:
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Tcl, GNU make and Python 3 with numpy and pytest (`.ci/run` installs the last two with pip when they are missing), and the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Then:
 
 | Command | What it does |
 |---|---|
@@ -65,9 +69,11 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic
 | `make check` | runs `signoff run signoff/modulator.toml` and `signoff run signoff/integrator1.toml`, prints `signoff/pending` and runs the project's own tests (`make test`, which runs `tclsh tests/all.tcl` and `python3 -m pytest -v tests` and fails if either fails); this is the command that CI runs |
 | `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (`JOBS=4`: 9 minutes on commit a587ec2, beside the overload run), with logs in `build/crossings/`; not part of CI |
 | `make overload` | runs the whole modulator at 0.9 FS DC in both modes at tt and ss_cold (`JOBS=4`: 18 minutes on commit 0d04bb4, where one of its four runs stopped early), with its log in `build/crossings/`; not part of CI |
-| `make plots` | draws the datasheet's plots into `doc/` (`spectrum_mode0.png`, `spectrum_mode1.png`, `sndr_sweep.png`) from the model bench's files in `build/model/` (`bits_mode0.txt`, `bits_mode1.txt`, `sweep_mode0.txt`, `sweep_mode1.txt`), with `DROP` leading bits dropped from each stream; it installs matplotlib with pip when it is missing, and it is not part of CI |
+| `make decimator` | runs the decimator's self-checking testbench in Icarus and Verilator and its reset test in Icarus (about 10 s) |
+| `make flow` | takes the decimator from RTL to a routed block through the kit's stock OpenROAD flow (about 2 minutes on 2 cores), with its work in `build/decimator_flow` |
+| `make plots` | draws the datasheet's plots into `doc/` (`spectrum_mode0.png`, `spectrum_mode1.png`, `sndr_sweep.png`, `int1_step.png`) from the model bench's bit streams and sweeps at tt and the int1_step record at tt, mode 1, 27 C, all left by `make check` in `build/signoff/modulator/spec/`; it installs matplotlib with pip when it is missing, and it is not part of CI |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason; the modulator is OPEN until its model and decimator are built, and integrator one as drawn signs off with SIGNOFF PASS.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason; `signoff/pending` is empty, so the modulator must end with SIGNOFF PASS, as integrator one as drawn does.
 
 ### Spectrum of a bit stream
 
@@ -90,8 +96,11 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | `xschem/` | the five leaf cells: integrator1, integrator2, comparator, bias, phase_generator |
 | `netlist/` | the hand-written top netlist `modulator` |
 | `layout/` | the Magic script that draws integrator one |
-| `benches/` | ngspice decks, the loop-gain bench, and the Tcl measurements that turn waveforms into figures |
+| `model/` | the real-number model of the modulator |
+| `rtl/` | the sinc3 decimator |
+| `flow/` | the decimator's OpenROAD flow script, its configuration and constraints |
+| `benches/` | ngspice decks, the loop-gain bench, the block simulations of the model (`blocks.tcl`), the model and modulator command benches, the decimator's testbenches, and the Tcl measurements that turn waveforms into figures |
 | `scripts/` | the generator of each bench's stress probes (largest abs(Vgs) and abs(Vds) of every MOS device), the script that renders the layout picture (`$PYTHON_EXE scripts/render_layout.py`, after `make layout`), the spectrum of a bit stream (`spectrum.py`) and the datasheet's plots (`plots.py`) |
 | `signoff/` | the sign-off configurations (the modulator, and integrator one as drawn), the copies of the locked limits, and the open items |
 | `tests/` | tests of the measurement code, of the loop bench's probe finder and of the bit stream's spectrum (with an ideal second-order loop in `ideal_loop.py`), with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design notes and the layout picture |
+| `doc/` | the datasheet, the design review, the design notes, and the plots and layout picture |
