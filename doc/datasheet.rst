@@ -281,7 +281,7 @@ Integrator one is drawn in Magic. Its extracted netlist is what every bench simu
 Operation
 ---------
 
-Hold RST high while the supply comes up and for at least 8 clock cycles after. While reset is asserted the chopper is held in its straight state, both integrators' feedback capacitors are shorted, D is held low and the comparator stays precharged. Reset asserts as soon as RST rises. Its end is taken from RST just after a falling CLK edge, so the first integration phase and the chopper's first state are the same after every reset. The first bit after reset is decided on the states after one integration with D low, and DOUT carries it at the first rising DCLK edge after the release. CHOP low freezes the chopper in its straight state, for test only, and the offset is then no longer removed.
+Hold RST high while the supply comes up and for at least 8 clock cycles after. While reset is asserted the chopper is held in its straight state, both integrators' feedback capacitors are shorted, D is held low and the comparator stays precharged. Reset asserts as soon as RST rises. Its end is taken from RST just after a falling CLK edge, so the first integration phase and the chopper's first state are the same after every reset. The first bit after reset is decided on the states after one integration with D low. DOUT carries it at the first rising DCLK edge that comes more than half a period after the release, because the edge before that still carries the bit decided during reset. CHOP low freezes the chopper in its straight state, for test only, and the offset is then no longer removed.
 
 Decimator
 ---------
@@ -317,7 +317,7 @@ The decimator is a sinc3 filter by 256 on the bit clock. It takes DOUT as 0 or 1
      - 1
      - high for one dclk cycle when a new word is out, at 4 or 8 kS/s
 
-The word that appears with a strobe covers the bits up to three dclk edges before it. The first two words after reset are still filling the filter. The synthesised block, routed through the kit's stock OpenROAD flow at the fast mode's clock (488.28 ns) with a 5 % derate at the slow and fast corners, has 1,588 cells in 21,842 um2, a worst setup slack of 238.97 ns at the slow corner, a worst hold slack of 0.101 ns at the fast corner, and no routing DRC, antenna or unrouted-net violation (decimator_flow bench of the same run, 147 s of flow on 2 cores).
+The word that appears with a strobe covers the bits up to three dclk edges before it. The first three words after reset are still filling the filter, whose response spans 768 bits. The synthesised block, routed through the kit's stock OpenROAD flow at the fast mode's clock (488.28 ns) with a 5 % derate at the slow and fast corners, has 1,588 cells in 21,842 um2, a worst setup slack of 238.97 ns at the slow corner, a worst hold slack of 0.101 ns at the fast corner, and no routing DRC, antenna or unrouted-net violation (decimator_flow bench of the same run, 147 s of flow on 2 cores).
 
 Sign-off
 --------

@@ -248,7 +248,7 @@ CI wall time
    The sum, 13,255 s, is 1,657 s over 8 cores, and the longest run is 815 s, so a machine with half the cores would take about an hour. Before and after for the two figures that the work on cost followed: the offset bench went from 848 + 324 points and 7.4 s a cycle (first cut, 24 cycles at tt) to 242 + 63 points and 1.42 s a cycle; the phase generator alone went from 875 + 336 points and 3.24 s a cycle (first cut, 28 cycles at tt) to 363 + 106 points and 0.76 s a cycle (the present block at trtol 28, a plain ngspice copy of the bench at tt, mode 0, beside five other runs; 552 + 179 points and 0.97 s a cycle at trtol 7 in the same conditions).
 
 CI wall time with the model and the decimator
-   The clean-clone run of ``.ci/run`` on commit 3e2c2f9, the first with the model, the agreement and the decimator, took 59 minutes (3,524 s) on 8 cores and passed: tests about 1 minute, the integrator1 configuration about 1.5 minutes, the modulator's rows 2,731 s and its three faults 706 s. The modulator bench's runs now take 1,073 to 1,244 s each (the transistor deck and the quick block simulations), against 692 to 815 s before, well under the bench's 60 minutes with a third to spare. The model bench's six runs took 215 to 248 s each, the decimator's bench 11 s and its flow 150 s. The fault on integrator two's DAC reruns the model bench at all six corners and modes, and with the other two faults it takes 12 minutes after the rows. The run is within the 60 minutes that the work allows but over the 45 minutes aimed at. The levers, not yet taken: the modulator bench's quick set repeats the 34-cycle weights transient that the model bench also runs (benches share no results), the comparator's ramp (54 cycles, 50 s) can be shortened at the same resolution, and the offset bench remains the largest sum (36 runs, about 7,000 s).
+   The clean-clone run of ``.ci/run`` on commit 3e2c2f9, the first with the model, the agreement and the decimator, took 59 minutes (3,524 s) on 8 cores and passed: tests about 1 minute, the integrator1 configuration about 1.5 minutes, the modulator's rows 2,731 s and its three faults 706 s. The modulator bench's runs now take 1,073 to 1,244 s each (the transistor deck and the quick block simulations), against 692 to 815 s before, well under the bench's 60 minutes with a third to spare. The model bench's six runs took 215 to 248 s each, the decimator's bench 11 s and its flow 150 s. The fault on integrator two's DAC reruns the model bench at all six corners and modes, and with the other two faults it takes 12 minutes after the rows. Read from the run folders' file times, the rows' runs add up to 20,987 s: int1_offset 9,759 (36 runs), modulator 6,982 (6), startup 1,823 (12), model 1,364 (6), int1_step 673 (18), int1_loop 174, decimator_flow 150, int2_loop 51, decimator_tb 11. That is 44 minutes over 8 cores, and with the faults, the integrator1 configuration and the tests the estimate is about 51 minutes, against the 59 measured. The run is within the 60 minutes that the work allows but over the 45 minutes aimed at. The levers, not yet taken: the modulator bench's quick set repeats the 34-cycle weights transient that the model bench also runs (benches share no results), the comparator's ramp (54 cycles, 50 s) can be shortened at the same resolution, and the offset bench remains the largest sum (36 runs, about 7,000 s).
 
 Operating point of the switched-capacitor benches
    The first int1_step bench stopped in ngspice with "Transient op failed, timestep too small". Capacitor-only nodes and the latches of the phase generator left no operating point that gmin or source stepping could reach. Every transient bench now starts from 0 V: supplies, references, bias and inputs rise over the first 200 ns (1 us in the modulator and offset benches, which stalled on the faster rise at reltol 1e-3) while reset is held, so the operating point is the unpowered circuit.
@@ -891,7 +891,7 @@ The model (``model/modulator.sv``) is the loop of two delaying integrators and a
    v2[n+1] = clip2(leak2 v2[n] + S2(w_in2 (v1[n] + e2[n]) + w_dac2 d[n]))
    d[n+1]  = +1 if v2[n+1] > comp_offset - d[n] comp_hyst / 2, else -1
 
-S is the step reached in the integration phase (half a period less 10 ns): a slew at slew1 or slew2, then exponential settling with the time constant that leaves settle1 or settle2 of the step at the phase's end. The weights are read at the end of the phase, so the model divides them by (1 - settle) before it applies S. clip holds each state at its measured swing. e1 and e2 are seeded normal sequences (xorshift64* and Box-Muller, written out in the model, so Icarus and Verilator give the same bits) of rms noise1 and noise2. Reset clears both states and holds d at -1, as the transistors hold D low, so the model's first bit after reset is the transistors' first counted bit. With the transistors' records of the landed CI run (a587ec2), the ideal model's 128 bits after each reset equal the transistors' bit for bit at +0.5 V in every corner and mode. At -0.5 V the ideal loop puts v2 at exactly 0 on every eighth decision, so there the transistors' own tiny errors choose the bit (-0.484 at tt and ss_cold, -0.500 at ff_hot in mode 1).
+S is the step reached in the integration phase (half a period less 10 ns): a slew at slew1 or slew2, then exponential settling with the time constant that leaves settle1 or settle2 of the step at the phase's end. The weights are read at the end of the phase, so the model divides them by (1 - settle) before it applies S. clip holds each state at its measured swing. e1 and e2 are seeded normal sequences (xorshift64* and Box-Muller, written out in the model, so Icarus and Verilator give the same bits) of rms noise1 and noise2. Reset clears both states and holds d at -1, as the transistors hold D low, so the model's first bit after reset is the transistors' first counted bit. With the transistors' records of the clean-clone CI run of efcb037 at tt, ss_cold and ff_hot in mode 1, the ideal model's 128 bits after the reset equal the transistors' bit for bit at +0.5 V. The other three records were not compared bit by bit. At -0.5 V the ideal loop puts v2 at exactly 0 on every eighth decision, so there the transistors' own tiny errors choose the bit (-0.484 at tt and ss_cold, -0.500 at ff_hot in mode 1).
 
 ``benches/blocks.tcl`` measures every parameter at the bench's corner and prints its source (extracted for integrator one, schematic for the rest). It fails when integrator one's netlist is not the extracted one, unless ``-schematic`` is given for a comparison run.
 
@@ -965,11 +965,17 @@ The swing of both integrators (about 3 V differential) is well above the states 
 Cost of the model runs
    A model run took about 3 minutes at tt beside two others: the weights transient 95 s (34 cycles, 2.8 s a cycle), the comparator 50 s (54 cycles), the two loop benches and the noise runs about 20 s, and the model's nine records in Icarus about 20 s. The modulator bench adds the quick set (no noise runs) to its transistor run, about 2.5 minutes on top of its 12 to 14 minutes. The fault on integrator two's DAC reruns the model bench at every corner and mode.
 
+Kept as they are
+   The block simulations write their own decks, because a command bench shares no results with another bench: the weights deck repeats the sources and instances of ``benches/int1_step.sp``, and the comparator deck the drive of ``benches/comparator.sp``. Two differences from those benches remain. The comparator deck loads D and DB with 100 fF each, not with the DAC gates of both integrators that the comparator bench uses, and it sets VDDL from the supply (1.08, 1.2 or 1.32 V) where it could read the corner's own parameter, which holds the same three values. The unit capacitor's value is read from a cap_cmim driven by an ideal ramp, a measurement of the kit's capacitor at the corner and not a bench of a block. The loop bench's device lists are read from ``signoff/modulator.toml``, so they stand in one place.
+
+Failures met while the benches were built
+   The modulator command bench first ran ngspice from the project's root, where its deck is not, and failed. It now runs in its own folder. The model bench's first overload case was a 0.9 FS sine, which took v2 only to 0.87 V, so it overloaded nothing. It is now 0.9 FS DC, as in ``make overload``. The model's first tcltest file ended with ``cleanupTests``, which cleared the counts that ``tests/all.tcl`` adds up, so its twelve tests were run but not counted. The call is gone. One of the three parallel work items, the block simulations, ended without a result, and ``benches/blocks.tcl`` was written afterwards from its prototype decks.
+
 Failures of the block simulations
    The first weights deck stopped at 25.6 ns with "timestep too small" on IBIAS, with supplies that rose over 200 ns and a 20 ns print step. The deck now rises over 1 us, as the modulator deck does. Its first drive sequence (11 cycles up, 5 down) left v2 at +0.69 V, short of its rail, so the swing read 0.69 V. It now gives 12 cycles up and 16 down, which take both states to both rails at every corner. The first settling error compared the end of the phase with the state just before the next one, which holds the p2 switches' charge injection and integrator two's sampling (0.23 % at tt). The error is now extrapolated inside the phase. The first noise deck gave VREFN no AC value and read the density with a measure on the noise plot, which ngspice refuses. The first noise estimate referred the OTA's noise at the output through the signal gain, which counts the noise that the next cycle does not integrate, and came out at 730 uV a sample at ff_hot. The estimate now samples the OTA's own input noise at the virtual ground. The modulator bench first counted two "Total analysis time" lines, but its deck's second transient (the stress rerun) prints none.
 
 Agreement
-   The modulator bench runs the transistor deck as before, then the quick set of block simulations at the same corner, and the model from reset at +0.5 V and -0.5 V for 128 bits without noise, because the transistors make none in transient. Before CI, the model with each corner's parameters from the runs above was set against the transistors' records of the landed CI run: agree_pos 0 at every corner, agree_neg 0 at tt and ss_cold and +0.016 at ff_hot in mode 1, where the transistors' tie at v2 = 0 falls the other way.
+   The modulator bench runs the transistor deck as before, then the quick set of block simulations at the same corner, and the model from reset at +0.5 V and -0.5 V for 128 bits without noise, because the transistors make none in transient. In the clean-clone CI run of 3e2c2f9, agree_pos is 0 at every corner and mode, and agree_neg 0 everywhere but ff_hot in mode 1, +0.016, where the transistors' tie at v2 = 0 falls the other way.
 
 Sinc3 decimator
 ---------------
