@@ -91,19 +91,19 @@ set singles {
 set rows {
     {
         {n 0.8 0.45 1 {TOPP P1 VCM}} {n 0.8 0.45 1 {TOPP P2 VGP}} {n 3 0.45 1 {BOTP P1D INP}}
-        {n 8 0.45 1 {BOTP POS_REFN VREFN}} {n 2 0.45 1 {VGP RST OUTP}}
+        {n 8 0.45 1 {BOTP POS_REFN VREFN}} {n 2 0.45 1 {OUTP RST VCM}} {n 2 0.45 1 {VGP RST OUTP}}
         {n 0.8 0.45 1 {VGP CHA GP}} {n 0.8 0.45 1 {VGP CHB GN}} {n 0.8 0.45 1 {GP CHB VGN}} {n 0.8 0.45 1 {GN CHA VGN}}
-        {n 2 0.45 1 {OUTN RST VGN}} {n 8 0.45 1 {VREFN NEG_REFN BOTN}} {n 3 0.45 1 {INN P1D BOTN}}
+        {n 2 0.45 1 {OUTN RST VGN}} {n 2 0.45 1 {VCM RST OUTN}} {n 8 0.45 1 {VREFN NEG_REFN BOTN}} {n 3 0.45 1 {INN P1D BOTN}}
         {n 0.8 0.45 1 {VGN P2 TOPN}} {n 0.8 0.45 1 {VCM P1 TOPN}}
         gap
         {p 0.8 0.4 1 {TOPP P1B VCM}} {p 0.8 0.4 1 {TOPP P2B VGP}} {p 6 0.4 1 {BOTP P1DB INP}}
-        {p 30 0.4 1 {BOTP POS_REFP_B VREFP}} {p 2 0.4 1 {VGP RSTB OUTP}}
+        {p 30 0.4 1 {BOTP POS_REFP_B VREFP}} {p 2 0.4 1 {VCM RSTB OUTP}} {p 2 0.4 1 {VGP RSTB OUTP}}
         {p 0.8 0.4 1 {VGP CHAB GP}} {p 0.8 0.4 1 {VGP CHBB GN}} {p 0.8 0.4 1 {GP CHBB VGN}} {p 0.8 0.4 1 {GN CHAB VGN}}
-        {p 2 0.4 1 {OUTN RSTB VGN}} {p 30 0.4 1 {VREFP NEG_REFP_B BOTN}} {p 6 0.4 1 {INN P1DB BOTN}}
+        {p 2 0.4 1 {OUTN RSTB VGN}} {p 2 0.4 1 {OUTN RSTB VCM}} {p 30 0.4 1 {VREFP NEG_REFP_B BOTN}} {p 6 0.4 1 {INN P1DB BOTN}}
         {p 0.8 0.4 1 {VGN P2B TOPN}} {p 0.8 0.4 1 {VCM P1B TOPN}}
     }
     {
-        {p 2 0.5 1 {POS_REFP_B P2D AVDD}} {p 2 0.5 1 {POS_REFP_B D AVDD}}
+        {p 0.5 0.5 1 {NAND_POS_MID D AVDD}} {p 2 0.5 1 {POS_REFP_B P2D AVDD}} {p 2 0.5 1 {POS_REFP_B D AVDD}}
         {p 2 0.5 1 {NOR_POS_MID P2DB AVDD}} {p 2 0.5 1 {POS_REFN D NOR_POS_MID}}
         {p 6 0.4 1 {CR_POS_OUT P1DB OUTP}} {p 2 0.4 1 {CR_POS_OUT P2DB VCM}}
         {p 6 0.4 1 {COREA CHAB OUTP}} {p 6 0.4 1 {COREB CHBB OUTP}}
@@ -121,10 +121,10 @@ set rows {
         {p 6 0.4 1 {OUTN CHBB COREA}} {p 6 0.4 1 {OUTN CHAB COREB}}
         {p 2 0.4 1 {VCM P2DB CR_NEG_OUT}} {p 6 0.4 1 {OUTN P1DB CR_NEG_OUT}}
         {p 2 0.5 1 {NOR_NEG_MID DB NEG_REFN}} {p 2 0.5 1 {AVDD P2DB NOR_NEG_MID}}
-        {p 2 0.5 1 {AVDD DB NEG_REFP_B}} {p 2 0.5 1 {AVDD P2D NEG_REFP_B}}
+        {p 2 0.5 1 {AVDD DB NEG_REFP_B}} {p 2 0.5 1 {AVDD P2D NEG_REFP_B}} {p 0.5 0.5 1 {AVDD DB NAND_NEG_MID}}
     }
     {
-        {n 1 0.6 1 {POS_REFP_B P2D NAND_POS_MID}} {n 1 0.6 1 {NAND_POS_MID D AVSS}}
+        {n 0.5 0.6 1 {NOR_POS_MID P2DB AVSS}} {n 1 0.6 1 {POS_REFP_B P2D NAND_POS_MID}} {n 1 0.6 1 {NAND_POS_MID D AVSS}}
         {n 1 0.6 1 {POS_REFN P2DB AVSS}} {n 1 0.6 1 {POS_REFN D AVSS}}
         {n 3 0.45 1 {CR_POS_OUT P1D OUTP}} {n 2 0.45 1 {CR_POS_OUT P2D VCM}}
         {n 1.2 0.45 1 {CR_POS_CTRL P1 CMFB}} {n 1.2 0.45 1 {CR_POS_CTRL P2 CMREF}}
@@ -132,12 +132,12 @@ set rows {
         {n 4 2 3 {FOLDA CMFB AVSS}} {n 4 2 3 {FOLDB CMFB AVSS}} {n 4 2 3 {FOLDB CMFB AVSS}} {n 4 2 3 {FOLDA CMFB AVSS}}
         {n 6 1 1 {COREA VBNC FOLDA}} {n 6 1 1 {COREB VBNC FOLDB}} {n 6 1 1 {COREA VBNC FOLDA}}
         {n 6 1 1 {COREB VBNC FOLDB}} {n 6 1 1 {COREA VBNC FOLDA}} {n 6 1 1 {COREB VBNC FOLDB}}
-        {n 0.5 2.4 1 {VBNC VBNC AVSS}} {n 4 2 1 {CMREF CMREF AVSS}}
+        {n 0.5 2.4 1 {VBNC VBNC AVSS}} {n 4 2 1 {CMREF CMREF AVSS}} {n 1.2 0.45 1 {CMFB RST CMREF}}
         {n 3 0.45 1 {OUTN CHB COREA}} {n 3 0.45 1 {OUTN CHA COREB}}
         {n 1.2 0.45 1 {CMREF P2 CR_NEG_CTRL}} {n 1.2 0.45 1 {CMFB P1 CR_NEG_CTRL}}
         {n 2 0.45 1 {VCM P2D CR_NEG_OUT}} {n 3 0.45 1 {OUTN P1D CR_NEG_OUT}}
         {n 1 0.6 1 {AVSS DB NEG_REFN}} {n 1 0.6 1 {AVSS P2DB NEG_REFN}}
-        {n 1 0.6 1 {AVSS DB NAND_NEG_MID}} {n 1 0.6 1 {NAND_NEG_MID P2D NEG_REFP_B}}
+        {n 1 0.6 1 {AVSS DB NAND_NEG_MID}} {n 1 0.6 1 {NAND_NEG_MID P2D NEG_REFP_B}} {n 0.5 0.6 1 {AVSS P2DB NOR_NEG_MID}}
     }
 }
 

@@ -540,3 +540,58 @@ C {sg13g2_pr/cap_cmim.sym} 560 3920 0 0 {name=CDP model=cap_cmim w=12.9e-6 l=12.
 C {lab_pin.sym} 560 3890 0 1 {name=l345 lab=AVDD}
 C {lab_pin.sym} 560 3950 0 1 {name=l346 lab=IBB}
 T {holds IBB to AVDD} 520 3970 0 0 0.2 0.2 {}
+T {series-node keepers} 0 4190 0 0 0.4 0.4 {}
+T {Each keeper makes its gate's series node the inverse of the input next to the rail, so the node
+never floats. A floating node took the turning-off device's channel charge and went 0.5 V past the rail.} 0 4230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4400 0 0 {name=MLA5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 4400 0 0 {name=l347 lab=D}
+C {lab_pin.sym} 20 4370 0 1 {name=l348 lab=AVDD}
+C {lab_pin.sym} 20 4430 0 1 {name=l349 lab=NAND_POS_MID}
+C {lab_pin.sym} 20 4400 0 1 {name=l350 lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 4400 0 0 {name=MLB5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4400 0 0 {name=l351 lab=P2DB}
+C {lab_pin.sym} 320 4370 0 1 {name=l352 lab=NOR_POS_MID}
+C {lab_pin.sym} 320 4430 0 1 {name=l353 lab=AVSS}
+C {lab_pin.sym} 320 4400 0 1 {name=l354 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 4400 0 0 {name=MLC5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 4400 0 0 {name=l355 lab=DB}
+C {lab_pin.sym} 620 4370 0 1 {name=l356 lab=AVDD}
+C {lab_pin.sym} 620 4430 0 1 {name=l357 lab=NAND_NEG_MID}
+C {lab_pin.sym} 620 4400 0 1 {name=l358 lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 4400 0 0 {name=MLD5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 4400 0 0 {name=l359 lab=P2DB}
+C {lab_pin.sym} 920 4370 0 1 {name=l360 lab=NOR_NEG_MID}
+C {lab_pin.sym} 920 4430 0 1 {name=l361 lab=AVSS}
+C {lab_pin.sym} 920 4400 0 1 {name=l362 lab=AVSS}
+T {smallest devices} -40 4450 0 0 0.2 0.2 {}
+T {reset precharge of the CMFB capacitors} 0 4590 0 0 0.4 0.4 {}
+T {In reset CMFB sits on CMREF, so the CMFB sinks conduct as soon as the bias comes up, and the
+outputs sit on VCM, so Cc holds its operating charge when reset ends.} 0 4630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4800 0 0 {name=MCRS l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4800 0 0 {name=l363 lab=RST}
+C {lab_pin.sym} 20 4770 0 1 {name=l364 lab=CMFB}
+C {lab_pin.sym} 20 4830 0 1 {name=l365 lab=CMREF}
+C {lab_pin.sym} 20 4800 0 1 {name=l366 lab=AVSS}
+T {as the Cr switches} -40 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 4800 0 0 {name=MOPN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4800 0 0 {name=l367 lab=RST}
+C {lab_pin.sym} 320 4770 0 1 {name=l368 lab=OUTP}
+C {lab_pin.sym} 320 4830 0 1 {name=l369 lab=VCM}
+C {lab_pin.sym} 320 4800 0 1 {name=l370 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 4800 0 0 {name=MOPP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 4800 0 0 {name=l371 lab=RSTB}
+C {lab_pin.sym} 620 4770 0 1 {name=l372 lab=VCM}
+C {lab_pin.sym} 620 4830 0 1 {name=l373 lab=OUTP}
+C {lab_pin.sym} 620 4800 0 1 {name=l374 lab=AVDD}
+T {as the reset TG} 260 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 4800 0 0 {name=MONN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 4800 0 0 {name=l375 lab=RST}
+C {lab_pin.sym} 920 4770 0 1 {name=l376 lab=OUTN}
+C {lab_pin.sym} 920 4830 0 1 {name=l377 lab=VCM}
+C {lab_pin.sym} 920 4800 0 1 {name=l378 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4800 0 0 {name=MONP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 4800 0 0 {name=l379 lab=RSTB}
+C {lab_pin.sym} 1220 4770 0 1 {name=l380 lab=VCM}
+C {lab_pin.sym} 1220 4830 0 1 {name=l381 lab=OUTN}
+C {lab_pin.sym} 1220 4800 0 1 {name=l382 lab=AVDD}
+T {as above} 860 4850 0 0 0.2 0.2 {}
