@@ -130,33 +130,36 @@ C {sg13g2_pr/cap_cmim.sym} 1600 -640 0 0 {name=CD2 model=cap_cmim w=12.9e-6 l=12
 C {lab_pin.sym} 1600 -670 2 0 {name=l83 lab=IBIAS}
 C {lab_pin.sym} 1600 -610 2 0 {name=l84 lab=AVSS}
 T {wire loads} 1940 -940 0 0 0.4 0.4 {}
-C {capa.sym} 2000 -800 0 0 {name=Cw1 value=2f m=1 lvs_ignore=open}
+T {Values come from integrator one's extracted netlist for like nodes, until this block is drawn.} 1940 -900 0 0 0.2 0.2 {}
+T {VB1 and IBIAS each carry a decoupling unit, like VBNC there (183 fF), and are taken at 150 fF.} 1940 -880 0 0 0.2 0.2 {}
+T {X1 to Y4 have no like node and are taken as short local nets.} 1940 -860 0 0 0.2 0.2 {}
+C {capa.sym} 2000 -800 0 0 {name=Cw1 value=150f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 -830 2 0 {name=l85 lab=VB1}
 C {lab_pin.sym} 2000 -770 2 0 {name=l86 lab=AVSS}
-C {capa.sym} 2000 -640 0 0 {name=Cw2 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 -640 0 0 {name=Cw2 value=150f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 -670 2 0 {name=l87 lab=IBIAS}
 C {lab_pin.sym} 2000 -610 2 0 {name=l88 lab=AVSS}
-C {capa.sym} 2000 -480 0 0 {name=Cw3 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 -480 0 0 {name=Cw3 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 -510 2 0 {name=l89 lab=X1}
 C {lab_pin.sym} 2000 -450 2 0 {name=l90 lab=AVSS}
-C {capa.sym} 2000 -320 0 0 {name=Cw4 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 -320 0 0 {name=Cw4 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 -350 2 0 {name=l91 lab=X2}
 C {lab_pin.sym} 2000 -290 2 0 {name=l92 lab=AVSS}
-C {capa.sym} 2000 -160 0 0 {name=Cw5 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 -160 0 0 {name=Cw5 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 -190 2 0 {name=l93 lab=X3}
 C {lab_pin.sym} 2000 -130 2 0 {name=l94 lab=AVSS}
-C {capa.sym} 2000 0 0 0 {name=Cw6 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 0 0 0 {name=Cw6 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 -30 2 0 {name=l95 lab=X4}
 C {lab_pin.sym} 2000 30 2 0 {name=l96 lab=AVSS}
-C {capa.sym} 2000 160 0 0 {name=Cw7 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 160 0 0 {name=Cw7 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 130 2 0 {name=l97 lab=Y1}
 C {lab_pin.sym} 2000 190 2 0 {name=l98 lab=AVSS}
-C {capa.sym} 2000 320 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 320 0 0 {name=Cw8 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 290 2 0 {name=l99 lab=Y2}
 C {lab_pin.sym} 2000 350 2 0 {name=l100 lab=AVSS}
-C {capa.sym} 2000 480 0 0 {name=Cw9 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 480 0 0 {name=Cw9 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 450 2 0 {name=l101 lab=Y3}
 C {lab_pin.sym} 2000 510 2 0 {name=l102 lab=AVSS}
-C {capa.sym} 2000 640 0 0 {name=Cw10 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 2000 640 0 0 {name=Cw10 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2000 610 2 0 {name=l103 lab=Y4}
 C {lab_pin.sym} 2000 670 2 0 {name=l104 lab=AVSS}

@@ -174,32 +174,36 @@ T {NMOS push-pull driven by complementary AVDD-level signals.} 2340 -160 0 0 0.2
 T {The pull-up gate rises far above VDDL plus Vth, so the output} 2340 -140 0 0 0.2 0.2 {}
 T {reaches VDDL and the VDDL side needs no PMOS well.} 2340 -120 0 0 0.2 0.2 {}
 T {1u x 0.6u: gates see the full AVDD, edges under 1 ns} 2340 -80 0 0 0.2 0.2 {}
-T {Estimated wire loads} -60 300 0 0 0.3 0.3 {}
-C {capa.sym} 0 400 0 0 {name=Cw1 value=2f m=1 lvs_ignore=open}
+T {Wire loads} -60 300 0 0 0.3 0.3 {}
+T {Values come from integrator one's extracted netlist for like nodes, until this block is drawn.} -60 460 0 0 0.2 0.2 {}
+T {The cell is small, so its nodes are taken as short local nets: latch and set nodes 45 fF,} -60 480 0 0 0.2 0.2 {}
+T {drains and tail 35 fF, stack nodes 25 fF. CK is a local clock and is taken at 50 fF,} -60 500 0 0 0.2 0.2 {}
+T {against 80 to 96 fF on integrator one's phase lines.} -60 520 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=Cw1 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 0 370 0 1 {name=l109 lab=TAIL}
 C {lab_pin.sym} 0 430 0 1 {name=l110 lab=AVSS}
-C {capa.sym} 100 400 0 0 {name=Cw2 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 100 400 0 0 {name=Cw2 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 100 370 0 1 {name=l111 lab=DRP}
 C {lab_pin.sym} 100 430 0 1 {name=l112 lab=AVSS}
-C {capa.sym} 200 400 0 0 {name=Cw3 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 200 400 0 0 {name=Cw3 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 200 370 0 1 {name=l113 lab=DRN}
 C {lab_pin.sym} 200 430 0 1 {name=l114 lab=AVSS}
-C {capa.sym} 300 400 0 0 {name=Cw4 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 300 400 0 0 {name=Cw4 value=45f m=1 lvs_ignore=open}
 C {lab_pin.sym} 300 370 0 1 {name=l115 lab=OUTP}
 C {lab_pin.sym} 300 430 0 1 {name=l116 lab=AVSS}
-C {capa.sym} 400 400 0 0 {name=Cw5 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 400 400 0 0 {name=Cw5 value=45f m=1 lvs_ignore=open}
 C {lab_pin.sym} 400 370 0 1 {name=l117 lab=OUTN}
 C {lab_pin.sym} 400 430 0 1 {name=l118 lab=AVSS}
-C {capa.sym} 500 400 0 0 {name=Cw6 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 500 400 0 0 {name=Cw6 value=45f m=1 lvs_ignore=open}
 C {lab_pin.sym} 500 370 0 1 {name=l119 lab=SETP}
 C {lab_pin.sym} 500 430 0 1 {name=l120 lab=AVSS}
-C {capa.sym} 600 400 0 0 {name=Cw7 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 600 400 0 0 {name=Cw7 value=45f m=1 lvs_ignore=open}
 C {lab_pin.sym} 600 370 0 1 {name=l121 lab=SETN}
 C {lab_pin.sym} 600 430 0 1 {name=l122 lab=AVSS}
-C {capa.sym} 700 400 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 700 400 0 0 {name=Cw8 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 700 370 0 1 {name=l123 lab=PULLD}
 C {lab_pin.sym} 700 430 0 1 {name=l124 lab=AVSS}
-C {capa.sym} 800 400 0 0 {name=Cw9 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 800 400 0 0 {name=Cw9 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 800 370 0 1 {name=l125 lab=PULLDB}
 C {lab_pin.sym} 800 430 0 1 {name=l126 lab=AVSS}
 T {Reset: RST holds D low and DB high, so D is set while the supply ramps and during reset,
@@ -227,10 +231,10 @@ C {lab_pin.sym} 2120 290 0 1 {name=l140 lab=DB}
 C {lab_pin.sym} 2120 350 0 1 {name=l141 lab=AVSS}
 C {lab_pin.sym} 2120 320 0 1 {name=l142 lab=AVSS}
 T {always off, matches M29} 2040 380 0 0 0.2 0.2 {}
-C {capa.sym} 900 400 0 0 {name=Cw10 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 900 400 0 0 {name=Cw10 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 900 370 0 1 {name=l143 lab=PULLR}
 C {lab_pin.sym} 900 430 0 1 {name=l144 lab=AVSS}
-C {capa.sym} 1000 400 0 0 {name=Cw11 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1000 400 0 0 {name=Cw11 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1000 370 0 1 {name=l145 lab=PULLRB}
 C {lab_pin.sym} 1000 430 0 1 {name=l146 lab=AVSS}
 T {Latch clock: CK is P1 while RST is low. In reset the latch stays precharged,
@@ -256,9 +260,9 @@ C {lab_pin.sym} 580 680 0 0 {name=l159 lab=RST}
 C {lab_pin.sym} 620 650 0 1 {name=l160 lab=CK}
 C {lab_pin.sym} 620 710 0 1 {name=l161 lab=AVSS}
 C {lab_pin.sym} 620 680 0 1 {name=l162 lab=AVSS}
-C {capa.sym} 1100 400 0 0 {name=Cw12 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1100 400 0 0 {name=Cw12 value=50f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1100 370 0 1 {name=l163 lab=CK}
 C {lab_pin.sym} 1100 430 0 1 {name=l164 lab=AVSS}
-C {capa.sym} 1200 400 0 0 {name=Cw13 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1200 400 0 0 {name=Cw13 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1200 370 0 1 {name=l165 lab=CK_STACK}
 C {lab_pin.sym} 1200 430 0 1 {name=l166 lab=AVSS}

@@ -452,6 +452,15 @@ C {lab_pin.sym} 720 -730 0 1 {name=l294 lab=NX1}
 C {lab_pin.sym} 720 -670 0 1 {name=l295 lab=AVSS}
 C {lab_pin.sym} 720 -700 0 1 {name=l296 lab=AVSS}
 T {VREFP to P side on D} 640 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 950 -700 0 0 {name=MPK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 930 -700 0 0 {name=l411 lab=D}
+C {lab_pin.sym} 970 -730 0 1 {name=l412 lab=AVDD}
+C {lab_pin.sym} 970 -670 0 1 {name=l413 lab=NX1}
+C {lab_pin.sym} 970 -700 0 1 {name=l414 lab=AVDD}
+T {MPK1 holds NX1 at AVDD while D is low.} 900 -640 0 0 0.2 0.2 {}
+T {Without it NX1 floats with P2D low, and the} 900 -620 0 0 0.2 0.2 {}
+T {charge of MNG1B kicks it about 0.5 V below} 900 -600 0 0 0.2 0.2 {}
+T {AVSS as D falls.} 900 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1000 0 0 {name=MPG2A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -1000 0 0 {name=l297 lab=P2DB}
 C {lab_pin.sym} 1320 -1030 0 1 {name=l298 lab=AVDD}
@@ -473,6 +482,14 @@ C {lab_pin.sym} 1570 -730 0 1 {name=l310 lab=GREFNP}
 C {lab_pin.sym} 1570 -670 0 1 {name=l311 lab=AVSS}
 C {lab_pin.sym} 1570 -700 0 1 {name=l312 lab=AVSS}
 T {VREFN to P side on DB} 1240 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1550 -850 0 0 {name=MNK2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1530 -850 0 0 {name=l415 lab=P2DB}
+C {lab_pin.sym} 1570 -880 0 1 {name=l416 lab=NX2}
+C {lab_pin.sym} 1570 -820 0 1 {name=l417 lab=AVSS}
+C {lab_pin.sym} 1570 -850 0 1 {name=l418 lab=AVSS}
+T {MNK2 holds NX2 at AVSS while P2DB is high.} 1600 -880 0 0 0.2 0.2 {}
+T {Without it NX2 floats with D high, and the charge} 1600 -860 0 0 0.2 0.2 {}
+T {of MPG2A kicks it about 0.5 V above AVDD as P2DB rises.} 1600 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -500 0 0 {name=MPG3A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -500 0 0 {name=l313 lab=P2D}
 C {lab_pin.sym} 720 -530 0 1 {name=l314 lab=AVDD}
@@ -494,6 +511,12 @@ C {lab_pin.sym} 720 -230 0 1 {name=l326 lab=NX3}
 C {lab_pin.sym} 720 -170 0 1 {name=l327 lab=AVSS}
 C {lab_pin.sym} 720 -200 0 1 {name=l328 lab=AVSS}
 T {VREFP to N side on DB} 640 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 950 -200 0 0 {name=MPK3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 930 -200 0 0 {name=l419 lab=DB}
+C {lab_pin.sym} 970 -230 0 1 {name=l420 lab=AVDD}
+C {lab_pin.sym} 970 -170 0 1 {name=l421 lab=NX3}
+C {lab_pin.sym} 970 -200 0 1 {name=l422 lab=AVDD}
+T {keeper of NX3, as MPK1} 1000 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 0 {name=MPG4A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -500 0 0 {name=l329 lab=P2DB}
 C {lab_pin.sym} 1320 -530 0 1 {name=l330 lab=AVDD}
@@ -515,106 +538,122 @@ C {lab_pin.sym} 1570 -230 0 1 {name=l342 lab=GREFNN}
 C {lab_pin.sym} 1570 -170 0 1 {name=l343 lab=AVSS}
 C {lab_pin.sym} 1570 -200 0 1 {name=l344 lab=AVSS}
 T {VREFN to N side on D} 1240 -140 0 0 0.2 0.2 {}
-T {logic: NMOS 1/0.6 um, PMOS 2/0.5 um, rated for 3.6 V} 640 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1550 -350 0 0 {name=MNK4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1530 -350 0 0 {name=l423 lab=P2DB}
+C {lab_pin.sym} 1570 -380 0 1 {name=l424 lab=NX4}
+C {lab_pin.sym} 1570 -320 0 1 {name=l425 lab=AVSS}
+C {lab_pin.sym} 1570 -350 0 1 {name=l426 lab=AVSS}
+T {keeper of NX4, as MNK2} 1600 -360 0 0 0.2 0.2 {}
+T {logic: NMOS 1/0.6 um, PMOS 2/0.5 um, keepers 0.5 um wide, rated for 3.6 V} 640 -100 0 0 0.2 0.2 {}
 T {wire loads} 640 90 0 0 0.4 0.4 {}
-C {capa.sym} 700 200 0 0 {name=Cw1 value=20f m=1 lvs_ignore=open}
+T {Values come from integrator one's extracted netlist for like nodes, until this block is drawn.} 640 130 0 0 0.2 0.2 {}
+C {capa.sym} 700 200 0 0 {name=Cw1 value=170f m=1 lvs_ignore=open}
 C {lab_pin.sym} 700 170 0 0 {name=l345 lab=OUTP}
 C {lab_pin.sym} 700 230 0 0 {name=l346 lab=AVSS}
-C {capa.sym} 840 200 0 0 {name=Cw2 value=20f m=1 lvs_ignore=open}
+C {capa.sym} 840 200 0 0 {name=Cw2 value=170f m=1 lvs_ignore=open}
 C {lab_pin.sym} 840 170 0 0 {name=l347 lab=OUTN}
 C {lab_pin.sym} 840 230 0 0 {name=l348 lab=AVSS}
-C {capa.sym} 980 200 0 0 {name=Cw3 value=20f m=1 lvs_ignore=open}
+C {capa.sym} 980 200 0 0 {name=Cw3 value=120f m=1 lvs_ignore=open}
 C {lab_pin.sym} 980 170 0 0 {name=l349 lab=VGP}
 C {lab_pin.sym} 980 230 0 0 {name=l350 lab=AVSS}
-C {capa.sym} 1120 200 0 0 {name=Cw4 value=20f m=1 lvs_ignore=open}
+C {capa.sym} 1120 200 0 0 {name=Cw4 value=120f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1120 170 0 0 {name=l351 lab=VGN}
 C {lab_pin.sym} 1120 230 0 0 {name=l352 lab=AVSS}
-T {20 fF on outputs and virtual grounds} 640 260 0 0 0.2 0.2 {}
-C {capa.sym} 700 450 0 0 {name=Cw5 value=2f m=1 lvs_ignore=open}
+T {Ci2 is four units against sixteen in integrator one and has no output chopper,} 640 260 0 0 0.2 0.2 {}
+T {so the outputs and summing nodes are taken at about 0.6 of integrator one's.} 640 280 0 0 0.2 0.2 {}
+C {capa.sym} 700 450 0 0 {name=Cw5 value=125f m=1 lvs_ignore=open}
 C {lab_pin.sym} 700 420 0 0 {name=l353 lab=TAIL}
 C {lab_pin.sym} 700 480 0 0 {name=l354 lab=AVSS}
-C {capa.sym} 840 450 0 0 {name=Cw6 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 840 450 0 0 {name=Cw6 value=105f m=1 lvs_ignore=open}
 C {lab_pin.sym} 840 420 0 0 {name=l355 lab=FP}
 C {lab_pin.sym} 840 480 0 0 {name=l356 lab=AVSS}
-C {capa.sym} 980 450 0 0 {name=Cw7 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 980 450 0 0 {name=Cw7 value=105f m=1 lvs_ignore=open}
 C {lab_pin.sym} 980 420 0 0 {name=l357 lab=FN}
 C {lab_pin.sym} 980 480 0 0 {name=l358 lab=AVSS}
-C {capa.sym} 1120 450 0 0 {name=Cw8 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1120 450 0 0 {name=Cw8 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1120 420 0 0 {name=l359 lab=SP}
 C {lab_pin.sym} 1120 480 0 0 {name=l360 lab=AVSS}
-C {capa.sym} 1260 450 0 0 {name=Cw9 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1260 450 0 0 {name=Cw9 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1260 420 0 0 {name=l361 lab=SN}
 C {lab_pin.sym} 1260 480 0 0 {name=l362 lab=AVSS}
-C {capa.sym} 1400 450 0 0 {name=Cw10 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1400 450 0 0 {name=Cw10 value=95f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1400 420 0 0 {name=l363 lab=VCMFB}
 C {lab_pin.sym} 1400 480 0 0 {name=l364 lab=AVSS}
-C {capa.sym} 1540 450 0 0 {name=Cw11 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1540 450 0 0 {name=Cw11 value=150f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1540 420 0 0 {name=l365 lab=VCMREF}
 C {lab_pin.sym} 1540 480 0 0 {name=l366 lab=AVSS}
-C {capa.sym} 1680 450 0 0 {name=Cw12 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1680 450 0 0 {name=Cw12 value=120f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1680 420 0 0 {name=l367 lab=VBNC}
 C {lab_pin.sym} 1680 480 0 0 {name=l368 lab=AVSS}
-C {capa.sym} 700 600 0 0 {name=Cw13 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 700 600 0 0 {name=Cw13 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 700 570 0 0 {name=l369 lab=PCX}
 C {lab_pin.sym} 700 630 0 0 {name=l370 lab=AVSS}
-C {capa.sym} 840 600 0 0 {name=Cw14 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 840 600 0 0 {name=Cw14 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 840 570 0 0 {name=l371 lab=NCX}
 C {lab_pin.sym} 840 630 0 0 {name=l372 lab=AVSS}
-C {capa.sym} 980 600 0 0 {name=Cw15 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 980 600 0 0 {name=Cw15 value=35f m=1 lvs_ignore=open}
 C {lab_pin.sym} 980 570 0 0 {name=l373 lab=NRX}
 C {lab_pin.sym} 980 630 0 0 {name=l374 lab=AVSS}
-C {capa.sym} 1120 600 0 0 {name=Cw16 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1120 600 0 0 {name=Cw16 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1120 570 0 0 {name=l375 lab=CRCP}
 C {lab_pin.sym} 1120 630 0 0 {name=l376 lab=AVSS}
-C {capa.sym} 1260 600 0 0 {name=Cw17 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1260 600 0 0 {name=Cw17 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1260 570 0 0 {name=l377 lab=CRCN}
 C {lab_pin.sym} 1260 630 0 0 {name=l378 lab=AVSS}
-C {capa.sym} 1400 600 0 0 {name=Cw18 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1400 600 0 0 {name=Cw18 value=50f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1400 570 0 0 {name=l379 lab=CROP}
 C {lab_pin.sym} 1400 630 0 0 {name=l380 lab=AVSS}
-C {capa.sym} 1540 600 0 0 {name=Cw19 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1540 600 0 0 {name=Cw19 value=50f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1540 570 0 0 {name=l381 lab=CRON}
 C {lab_pin.sym} 1540 630 0 0 {name=l382 lab=AVSS}
-C {capa.sym} 1680 600 0 0 {name=Cw20 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1680 600 0 0 {name=Cw20 value=80f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1680 570 0 0 {name=l383 lab=TSP}
 C {lab_pin.sym} 1680 630 0 0 {name=l384 lab=AVSS}
-C {capa.sym} 700 750 0 0 {name=Cw21 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 700 750 0 0 {name=Cw21 value=80f m=1 lvs_ignore=open}
 C {lab_pin.sym} 700 720 0 0 {name=l385 lab=TSN}
 C {lab_pin.sym} 700 780 0 0 {name=l386 lab=AVSS}
-C {capa.sym} 840 750 0 0 {name=Cw22 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 840 750 0 0 {name=Cw22 value=70f m=1 lvs_ignore=open}
 C {lab_pin.sym} 840 720 0 0 {name=l387 lab=BAP}
 C {lab_pin.sym} 840 780 0 0 {name=l388 lab=AVSS}
-C {capa.sym} 980 750 0 0 {name=Cw23 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 980 750 0 0 {name=Cw23 value=70f m=1 lvs_ignore=open}
 C {lab_pin.sym} 980 720 0 0 {name=l389 lab=BAN}
 C {lab_pin.sym} 980 780 0 0 {name=l390 lab=AVSS}
-C {capa.sym} 1120 750 0 0 {name=Cw24 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1120 750 0 0 {name=Cw24 value=60f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1120 720 0 0 {name=l391 lab=BBP}
 C {lab_pin.sym} 1120 780 0 0 {name=l392 lab=AVSS}
-C {capa.sym} 1260 750 0 0 {name=Cw25 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1260 750 0 0 {name=Cw25 value=60f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1260 720 0 0 {name=l393 lab=BBN}
 C {lab_pin.sym} 1260 780 0 0 {name=l394 lab=AVSS}
-C {capa.sym} 1400 750 0 0 {name=Cw26 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1400 750 0 0 {name=Cw26 value=130f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1400 720 0 0 {name=l395 lab=GREFPP}
 C {lab_pin.sym} 1400 780 0 0 {name=l396 lab=AVSS}
-C {capa.sym} 1540 750 0 0 {name=Cw27 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1540 750 0 0 {name=Cw27 value=130f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1540 720 0 0 {name=l397 lab=GREFNP}
 C {lab_pin.sym} 1540 780 0 0 {name=l398 lab=AVSS}
-C {capa.sym} 1680 750 0 0 {name=Cw28 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1680 750 0 0 {name=Cw28 value=130f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1680 720 0 0 {name=l399 lab=GREFPN}
 C {lab_pin.sym} 1680 780 0 0 {name=l400 lab=AVSS}
-C {capa.sym} 700 900 0 0 {name=Cw29 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 700 900 0 0 {name=Cw29 value=130f m=1 lvs_ignore=open}
 C {lab_pin.sym} 700 870 0 0 {name=l401 lab=GREFNN}
 C {lab_pin.sym} 700 930 0 0 {name=l402 lab=AVSS}
-C {capa.sym} 840 900 0 0 {name=Cw30 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 840 900 0 0 {name=Cw30 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 840 870 0 0 {name=l403 lab=NX1}
 C {lab_pin.sym} 840 930 0 0 {name=l404 lab=AVSS}
-C {capa.sym} 980 900 0 0 {name=Cw31 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 980 900 0 0 {name=Cw31 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 980 870 0 0 {name=l405 lab=NX2}
 C {lab_pin.sym} 980 930 0 0 {name=l406 lab=AVSS}
-C {capa.sym} 1120 900 0 0 {name=Cw32 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1120 900 0 0 {name=Cw32 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1120 870 0 0 {name=l407 lab=NX3}
 C {lab_pin.sym} 1120 930 0 0 {name=l408 lab=AVSS}
-C {capa.sym} 1260 900 0 0 {name=Cw33 value=2f m=1 lvs_ignore=open}
+C {capa.sym} 1260 900 0 0 {name=Cw33 value=25f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1260 870 0 0 {name=l409 lab=NX4}
 C {lab_pin.sym} 1260 930 0 0 {name=l410 lab=AVSS}
-T {2 fF on local nets} 640 960 0 0 0.2 0.2 {}
+C {capa.sym} 1400 900 0 0 {name=Cw34 value=75f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1400 870 0 0 {name=l427 lab=IBA}
+C {lab_pin.sym} 1400 930 0 0 {name=l428 lab=AVSS}
+C {capa.sym} 1540 900 0 0 {name=Cw35 value=125f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1540 870 0 0 {name=l429 lab=IBB}
+C {lab_pin.sym} 1540 930 0 0 {name=l430 lab=AVSS}
+T {VBNC has no decoupling unit here, so it is taken below the 183 fF of integrator one.} 640 960 0 0 0.2 0.2 {}
+T {Each bottom plate carries one or two units of Cs2 against four of Cs1.} 640 980 0 0 0.2 0.2 {}
+T {PCX, NCX and NRX have no like node and are taken as short local nets.} 640 1000 0 0 0.2 0.2 {}
