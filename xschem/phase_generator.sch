@@ -94,12 +94,12 @@ C {lab_pin.sym} 420 1150 2 0 {name=l47 lab=P1DB}
 C {lab_pin.sym} 380 1120 0 0 {name=l48 lab=P1D}
 C {lab_pin.sym} 420 1090 2 0 {name=l49 lab=AVDD}
 C {lab_pin.sym} 420 1120 2 0 {name=l50 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1280 0 0 {name=MT1N w=0.6u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1280 0 0 {name=MT1N w=0.4u l=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1250 2 0 {name=l51 lab=P1D_TAIL}
 C {lab_pin.sym} 380 1280 0 0 {name=l52 lab=P1DB}
 C {lab_pin.sym} 420 1310 2 0 {name=l53 lab=AVSS}
 C {lab_pin.sym} 420 1280 2 0 {name=l54 lab=AVSS}
-T {weak fall: p2 waits about 3 ns after p1d} 490 1270 0 0 0.2 0.2 {}
+T {weak fall, 0.4/0.8 um: p2 waits at least 4.6 ns after p1d falls at every corner} 490 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1440 0 0 {name=MT1P w=3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 2 0 {name=l55 lab=P1D_TAIL}
 C {lab_pin.sym} 380 1440 0 0 {name=l56 lab=P1DB}
@@ -185,12 +185,12 @@ C {lab_pin.sym} 980 1280 0 0 {name=l112 lab=P2D}
 C {lab_pin.sym} 1020 1310 2 0 {name=l113 lab=AVSS}
 C {lab_pin.sym} 1020 1280 2 0 {name=l114 lab=AVSS}
 T {strong fall, so no ramp at the start of p2} 1090 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1440 0 0 {name=MT2P w=1.4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1440 0 0 {name=MT2P w=0.93u l=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1470 2 0 {name=l115 lab=P2D_OVER}
 C {lab_pin.sym} 980 1440 0 0 {name=l116 lab=P2D}
 C {lab_pin.sym} 1020 1410 2 0 {name=l117 lab=AVDD}
 C {lab_pin.sym} 1020 1440 2 0 {name=l118 lab=AVDD}
-T {weak rise: p1 waits about 3 ns after p2d} 1090 1430 0 0 0.2 0.2 {}
+T {weak rise, 0.93/0.7 um: p1 waits at least 4.6 ns after p2d falls at every corner} 1090 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CT2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1570 2 0 {name=l119 lab=P2D_OVER}
 C {lab_pin.sym} 1000 1630 2 0 {name=l120 lab=AVSS}
