@@ -1,6 +1,7 @@
 # Modulator bench: 128 bits at +0.5 V and -0.5 V on transistors, then the model with this corner's block parameters
 
 source [file join [file dirname [info script]] modelsim.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_MODE} {
     if {![info exists env($name)]} {
@@ -12,41 +13,8 @@ set root $modelsim::root
 set fs [expr {1.024e6 * (1 + $env(SIGNOFF_MODE))}]
 set bits 128
 
-# Take the load inverter from the kit's standard cells
-proc kit_cell {name} {
-    global env
-    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp -nocase "\n(\\.subckt $name .*?\n\\.ends\[^\n\]*)" $text -> cell]} {
-        error "no $name in $path"
-    }
-    return $cell
-}
-
-# Build the run deck from the plain deck: the corner's header and cells first, includes made absolute,
-# and the deck's own supply and mode parameters left to the header
-set handle [open [file join $root benches modulator.sp]]
-set lines [split [read $handle] "\n"]
-close $handle
-set deck [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" [kit_cell sg13g2_inv_1]]
-set dropped 0
-foreach line [lrange $lines 1 end] {
-    if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-        set line ".include [file normalize [file join $root benches $path]]"
-    } elseif {[regexp {^\.param\s+vdd=} $line]} {
-        incr dropped
-        continue
-    }
-    lappend deck $line
-}
-if {$dropped != 1} {
-    error "expected one supply parameter line in benches/modulator.sp, found $dropped"
-}
-set handle [open [file join $folder modulator.sp] w]
-puts $handle [join $deck "\n"]
-close $handle
+# Build the run deck from the plain deck
+modulator_deck $root modulator.sp [file join $folder modulator.sp]
 
 # Simulate the transistors and measure them
 puts "transistor run at $env(SIGNOFF_CORNER), mode $env(SIGNOFF_MODE)"
@@ -57,7 +25,7 @@ if {$status || [catch {exec grep -c "^Total analysis time" [file join $folder mo
 }
 set handle [open [file join $folder modulator.log]]
 foreach line [split [read $handle] "\n"] {
-    if {[regexp {^(vgs_max|vgd_max|vds_max|rail_excess_v) = } $line] || [regexp {^(largest|farthest|past a rail)} $line]} {
+    if {[regexp {^(vgs_max|vgd_max|vds_max|vgd_all_max|vgb_all_max|vds_all_max|rail_excess(_\w+)?_v) = } $line] || [regexp {^(largest|farthest|past a rail)} $line]} {
         puts $line
     }
 }

@@ -97,7 +97,7 @@ proc walk {instances map prefix subcircuits_name devices_name} {
         lassign $instance name nodes model
         set outer [lmap node $nodes {node_name $node $map $prefix}]
         if {$model in $primitives} {
-            lappend devices [list "$prefix.$name" {*}[lrange $outer 0 2] [string index $model end-3]]
+            lappend devices [list "$prefix.$name" {*}[lrange $outer 0 3] [string index $model end-3]]
             continue
         }
         if {![info exists subcircuits($model)]} {
@@ -164,34 +164,51 @@ if {[llength $devices] == 0} {
 set drive 0.5
 puts "* Stress on [llength $devices] MOS devices, written by scripts/stress.tcl from $deck"
 puts ".control"
-foreach figure {vgs_max vgd_max vds_max} {
+set figures {vgs_max vgd_max vds_max vgd_all_max vgb_all_max vds_all_max}
+foreach figure $figures {
     puts "let $figure = 0"
     puts "set ${figure}_device = none"
 }
 set nodes {}
 foreach device $devices {
-    lassign $device name drain gate source type
+    lassign $device name drain gate source body type
     set g [voltage $gate]
     set d [voltage $drain]
     set s [voltage $source]
+    set b [voltage $body]
     if {$type eq "n"} {
         puts "let on = (($g - $s) gt $drive) or (($g - $d) gt $drive)"
     } else {
         puts "let on = (($s - $g) gt $drive) or (($d - $g) gt $drive)"
     }
-    foreach {figure plus minus} [list vgs_max $g $s vgd_max $g $d vds_max $d $s] {
-        puts "let stress = vecmax(abs($plus - $minus) * on)"
+
+    # Filtered while conducting, then in every state
+    foreach {figure plus minus filter} [list vgs_max $g $s " * on" vgd_max $g $d " * on" vds_max $d $s " * on" \
+            vgd_all_max $g $d "" vgb_all_max $g $b "" vds_all_max $d $s ""] {
+        puts "let stress = vecmax(abs($plus - $minus)$filter)"
         puts "if stress > $figure"
         puts "let $figure = stress"
         puts "set ${figure}_device = $name"
         puts "end"
     }
-    lappend nodes $drain $gate $source
+
+    # Block of the device: the instance under the deck's own instance, or that instance
+    set path [lrange [split [string trimleft $name .] .] 0 end-1]
+    set block [expr {[llength $path] ? [lindex $path [expr {min(1, [llength $path] - 1)}]] : "top"}]
+    foreach node [list $drain $gate $source] {
+        lappend nodes $node
+        dict lappend blocks $node $block
+    }
 }
 
-# Nodes that float past a rail, by name
+# Nodes that float past a rail, by name, and the farthest in each block
 puts "let rail_excess_v = 0"
 puts "set rail_excess_node = none"
+set block_names [lsort -unique [concat {*}[dict values $blocks]]]
+foreach block $block_names {
+    puts "let rail_excess_${block}_v = 0"
+    puts "set rail_excess_${block}_node = none"
+}
 foreach node [lsort -unique $nodes] {
     if {$node in [list 0 $supply]} {
         continue
@@ -201,13 +218,20 @@ foreach node [lsort -unique $nodes] {
         puts "if excess > 0.1"
         puts "echo past a rail: $node by \$&excess V"
         puts "end"
-        puts "if excess > rail_excess_v"
-        puts "let rail_excess_v = excess"
-        puts "set rail_excess_node = $node"
-        puts "end"
+        foreach figure [concat rail_excess [lmap block [lsort -unique [dict get $blocks $node]] {string cat rail_excess_ $block}]] {
+            set figure_v [expr {$figure eq "rail_excess" ? "rail_excess_v" : "${figure}_v"}]
+            puts "if excess > $figure_v"
+            puts "let $figure_v = excess"
+            puts "set ${figure}_node = $node"
+            puts "end"
+        }
     }
 }
-puts "print vgs_max vgd_max vds_max rail_excess_v"
+puts "print [join $figures] rail_excess_v [join [lmap block $block_names {string cat rail_excess_ $block _v}]]"
 puts "echo largest vgs on \$vgs_max_device, vgd on \$vgd_max_device, vds on \$vds_max_device while conducting"
+puts "echo largest vgd on \$vgd_all_max_device, vgb on \$vgb_all_max_device, vds on \$vds_all_max_device in any state"
 puts "echo farthest past a rail: \$rail_excess_node"
+foreach block $block_names {
+    puts "echo farthest past a rail in $block: \$rail_excess_${block}_node"
+}
 puts ".endc"

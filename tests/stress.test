@@ -36,7 +36,7 @@ proc stress_run {case map} {
     exec tclsh $script [file join $cases $case] > [file join $folder probes.ctl]
     set log [exec env PDK=ihp-sg13g2 sh -c "cd $folder && ngspice -b deck.sp 2>&1"]
     set figures {}
-    foreach name {vgs_max vgd_max vds_max rail_excess_v} {
+    foreach name {vgs_max vgd_max vds_max vgd_all_max vgb_all_max vds_all_max rail_excess_v} {
         if {[regexp -line "^$name = (\\S+)" $log -> value]} {
             dict set figures $name [format %.3f $value]
         }
@@ -64,3 +64,21 @@ test stress-off-device {an off device adds no drain stress, and a node past the 
     set figures [stress_run stress_off.sp {}]
     list [dict get $figures vds_max] [dict get $figures vgd_max] [dict get $figures rail_excess_v] [dict get $figures node]
 } -result {1.000 1.000 0.600 high}
+
+test stress-any-state {an off device's drain, gate-drain and gate-body voltages are seen without the conduction filter} -body {
+    set figures [stress_run stress_off.sp {}]
+    list [dict get $figures vds_all_max] [dict get $figures vgd_all_max] [dict get $figures vgb_all_max]
+} -result {3.900 3.900 2.000}
+
+test stress-blocks {each block under the deck's instance gets its own figure for nodes past a rail} -body {
+    set text [exec tclsh $script [file join $cases stress_deck.sp] [file join $cases stress_deck.sp]]
+    lsearch -all -inline [split $text "\n"] {print *}
+} -result {{print vgs_max vgd_max vds_max vgd_all_max vgb_all_max vds_all_max rail_excess_v rail_excess_x1_v rail_excess_xinner_v}}
+
+test soa-count {warnings are counted by kind, card and block, with each device once and the largest magnitude in either order} -body {
+    lsort [split [exec awk -f [file join $root scripts soa_count.awk] [file join $cases soa_lines.txt]] "\n"]
+} -result {{Circuit: soa case} {soa Vdb sg13_hv_pmos xint2: 1 warnings on 1 devices, largest 2.5 V against Vdb_max=1.6} {soa Vgs sg13_hv_nmos xint1: 3 warnings on 2 devices, largest 3.7 V against Vgs_max=3} {vds_max = 3.5}}
+
+test soa-garbled {a warning line that cannot be read fails} -body {
+    exec awk -f [file join $root scripts soa_count.awk] [file join $cases soa_garbled.txt]
+} -returnCodes error -match glob -result {*unreadable warning*}

@@ -1,0 +1,40 @@
+# Safe-operating-area warnings of the kit's MOS cards over the modulator deck
+
+source [file join [file dirname [info script]] modelsim.tcl]
+source [file join [file dirname [info script]] deck.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_MODE} {
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set root $modelsim::root
+
+# Build the modulator's run deck with the cards' warnings switched on
+modulator_deck $root modulator.sp [file join $folder soa.sp] {".param SWSOA=1"}
+
+puts "transistor run with the cards' warnings at $env(SIGNOFF_CORNER), mode $env(SIGNOFF_MODE)"
+cd $folder
+# Count the warnings as they stream past, since the run prints millions of them
+set counter [file join $root scripts soa_count.awk]
+set status [catch {exec ngspice -b soa.sp |& awk -f $counter > [file join $folder soa.log]} message]
+cd $root
+if {$status || [catch {exec grep -c "^Total analysis time" [file join $folder soa.log]} count] || $count < 2} {
+    error "the run with the cards' warnings failed, see soa.log: $message"
+}
+
+# Print the warning counts and the stress figures of the same run
+set handle [open [file join $folder soa.log]]
+set lines [lsort [split [read $handle] "\n"]]
+close $handle
+set found 0
+foreach line $lines {
+    if {[regexp {^soa } $line]} {
+        puts $line
+        incr found
+    } elseif {[regexp {^(vgs_max|vgd_max|vds_max|vgd_all_max|vgb_all_max|vds_all_max|rail_excess(_\w+)?_v) = } $line] || [regexp {^(largest|farthest)} $line]} {
+        puts $line
+    }
+}
+puts "soa_kinds = $found"
