@@ -1,9 +1,9 @@
-Modulator overload, 128 bits at +0.9 V and at -0.9 V (0.9 FS) after reset
+Modulator overload, 128 bits at 0.9 FS of either sign after reset, then 73 cycles at 0 V
 .include ../netlist/modulator.spice
-.param vdd=3.3 vddl=1.2 mode=0
+.param vdd=3.3 vddl=1.2 mode=0 level=0.9
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=1u
-.param t_flip={ramp+139.75*per}
+.param t_end={ramp+136.75*per}
 .csparam per_s={per}
 .csparam ramp_s={ramp}
 .csparam vddl_s={vddl}
@@ -21,10 +21,10 @@ rrefn refn_s vrefn 100
 vcm cm_s 0 pwl(0 0 {ramp} 1.5)
 rcm cm_s vcm 100
 
-* bridge through 2.5 kOhm a side, +0.9 V until the second reset, then -0.9 V
-vinp inp_s 0 pwl(0 0 {ramp} 1.95 {t_flip} 1.95 {t_flip+10n} 1.05)
+* bridge through 2.5 kOhm a side at the overload level, stepped to 0 V during p2 after 128 counted bits
+vinp inp_s 0 pwl(0 0 {ramp} {1.5+level/2} {t_end} {1.5+level/2} {t_end+10n} 1.5)
 rinp inp_s inp 2.5k
-vinn inn_s 0 pwl(0 0 {ramp} 1.05 {t_flip} 1.05 {t_flip+10n} 1.95)
+vinn inn_s 0 pwl(0 0 {ramp} {1.5-level/2} {t_end} {1.5-level/2} {t_end+10n} 1.5)
 rinn inn_s inn 2.5k
 
 * bias current hung from AVDD
@@ -33,14 +33,14 @@ rinn inn_s inn 2.5k
 ibias avdd ibias pwl(0 0 {ramp/2} 0 {ramp} 10u)
 rbias avdd ibias 10meg
 
-* control pins through 200 Ohm with 2 ns edges, reset for 8 cycles before each record
+* control pins through 200 Ohm with 2 ns edges, reset for 8 cycles before the record
 vclk clk_s 0 pulse(0 {vdd} {ramp+10n} 2n 2n {per/2-2n} {per})
 rclk clk_s clk 200
 vmode mode_s 0 pwl(0 0 {ramp} {mode*vdd})
 rmode mode_s mode_pin 200
 vchop chop_s 0 pwl(0 0 {ramp} {vdd})
 rchop chop_s chop 200
-vrst rst_s 0 pwl(0 0 {ramp} {vdd} {ramp+8.25*per} {vdd} {ramp+8.25*per+2n} 0 {ramp+139.25*per} 0 {ramp+139.25*per+2n} {vdd} {ramp+147.25*per} {vdd} {ramp+147.25*per+2n} 0)
+vrst rst_s 0 pwl(0 0 {ramp} {vdd} {ramp+8.25*per} {vdd} {ramp+8.25*per+2n} 0)
 rrst rst_s rst 200
 
 xdut avdd 0 vddl inp inn vrefp vrefn vcm ibias clk mode_pin rst chop dout dclk modulator
@@ -53,15 +53,17 @@ cloaddclk dclk 0 20f
 
 .control
 set num_threads=1
-let stop = ramp_s + 280 * per_s
-save v(dout) v(dclk) v(xdut.rsts) v(xdut.v2p) v(xdut.v2n)
+let stop = ramp_s + 210 * per_s
+let end_s = ramp_s + 136.75 * per_s
+save v(dout) v(dclk) v(xdut.rsts) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 10n $&stop
 rusage all
 set wr_singlescale
 set wr_vecnames
 let period = 0 * time + per_s
 let vddl = 0 * time + vddl_s
-wrdata overload.txt v(dout) v(dclk) v(xdut.rsts) v(xdut.v2p) v(xdut.v2n) period vddl
+let overload_end = 0 * time + end_s
+wrdata overload.txt v(dout) v(dclk) v(xdut.rsts) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) period vddl overload_end
 
 * rerun reset and the first cycles with every node saved for the stress probes,
 * because the whole record with every node takes about 5 GB

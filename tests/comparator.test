@@ -236,33 +236,42 @@ test comparator-garbled {a record with a value that is no number fails} -body {
     run_post comparator_post.tcl [file join $cases garbled.txt]
 } -returnCodes error -match glob -result {*is not a number*}
 
-# An overload record: reset, 128 bits with one zero in eight, reset, 128 bits with one one in eight,
-# and integrator two's outputs peaking once in each record
-proc overload_record {name peak_pos peak_neg} {
+# An overload record as the overload deck writes it: reset to 8.25 us, 128 bits of overload with one bit
+# in eight against the sign, the overload's end at 136.75 us, then 20 bits of the overload's sign and
+# alternating bits to 210 us; the states peak once during the overload and once, further, after it
+proc overload_record {name sign peak1 peak2} {
     set period 1e-6
     set rows {}
     set previous 0.0
-    for {set cycle 0} {$cycle < 280} {incr cycle} {
+    for {set cycle 0} {$cycle < 210} {incr cycle} {
         set start [expr {$cycle * $period}]
-        set bit [expr {$cycle < 140 ? $cycle % 8 != 3 : $cycle % 8 == 3}]
+        if {$cycle < 157} {
+            set bit [expr {$sign > 0 ? $cycle % 8 != 3 : $cycle % 8 == 3}]
+        } else {
+            set bit [expr {$cycle % 2 == 0}]
+        }
         foreach fraction {0.0 0.1 0.25 0.5 0.75} clock {0 0 0 1.2 1.2} {
             set time [expr {$start + $fraction * $period}]
-            set reset [expr {($time < 8.25e-6 || ($time > 139.25e-6 && $time < 147.25e-6)) ? 3.3 : 0.0}]
+            set reset [expr {$time < 8.25e-6 ? 3.3 : 0.0}]
             set data [expr {$fraction >= 0.1 ? ($bit ? 1.2 : 0.0) : $previous}]
-            set v2 [expr {$cycle < 140 ? 0.5 : -0.5}]
+            set v1 [expr {0.3 * $sign}]
+            set v2 [expr {0.5 * $sign}]
             if {$cycle == 60 && $fraction == 0.25} {
-                set v2 $peak_pos
+                set v1 $peak1
+                set v2 $peak2
             }
-            if {$cycle == 200 && $fraction == 0.25} {
-                set v2 $peak_neg
+            if {$cycle == 180 && $fraction == 0.25} {
+                set v1 [expr {2.0 * $peak1}]
+                set v2 [expr {2.0 * $peak2}]
             }
-            lappend rows [list $time $data $clock $reset [expr {1.5 + 0.5 * $v2}] [expr {1.5 - 0.5 * $v2}] $period 1.2]
+            lappend rows [list $time $data $clock $reset [expr {1.5 + 0.5 * $v1}] [expr {1.5 - 0.5 * $v1}] \
+                [expr {1.5 + 0.5 * $v2}] [expr {1.5 - 0.5 * $v2}] $period 1.2 136.75e-6]
         }
         set previous [expr {$bit ? 1.2 : 0.0}]
     }
     set path [file join [tcltest::temporaryDirectory] $name]
     set handle [open $path w]
-    puts $handle [join {time v(dout) v(dclk) v(xdut.rsts) v(xdut.v2p) v(xdut.v2n) period vddl} "  "]
+    puts $handle [join {time v(dout) v(dclk) v(xdut.rsts) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) period vddl overload_end} "  "]
     foreach row $rows {
         puts $handle [join [lmap value $row {format %.9e $value}] "  "]
     }
@@ -270,24 +279,32 @@ proc overload_record {name peak_pos peak_neg} {
     return $path
 }
 
-test overload-means {one bit in eight against the input gives means of +0.75 and -0.75} -body {
-    set figures [run_post overload_post.tcl [overload_record means.txt 1.3 -1.2]]
-    list [dict get $figures mean_pos] [dict get $figures mean_neg]
+test overload-means {one bit in eight against the input gives a mean of +0.75 or -0.75 over the 128 bits} -body {
+    set positive [run_post overload_post.tcl [overload_record positive.txt 1 0.8 1.3]]
+    set negative [run_post overload_post.tcl [overload_record negative.txt -1 -0.8 -1.3]]
+    list [dict get $positive mean] [dict get $negative mean]
 } -result {0.75 -0.75}
 
-test overload-extremes-either-order {integrator two's extremes are found in either record} -body {
-    set first [run_post overload_post.tcl [overload_record first.txt 1.3 -1.2]]
-    set second [run_post overload_post.tcl [overload_record second.txt -1.2 1.3]]
-    list [dict get $first v2_max] [dict get $first v2_min] [dict get $second v2_max] [dict get $second v2_min] \
-        [dict get $first v2_side_max] [dict get $first v2_side_min]
-} -result {1.3 -1.2 1.3 -1.2 2.15 0.85}
+test overload-extremes {both states' extremes are taken during the overload alone, differential and a side} -body {
+    set positive [run_post overload_post.tcl [overload_record positive.txt 1 0.8 1.3]]
+    set negative [run_post overload_post.tcl [overload_record negative.txt -1 -0.8 -1.3]]
+    list [dict get $positive v1_max] [dict get $positive v1_min] [dict get $positive v2_max] [dict get $positive v2_min] \
+        [dict get $positive v2_side_max] [dict get $positive v2_side_min] [dict get $negative v2_min] [dict get $negative v1_min]
+} -result {0.8 0.3 1.3 0.5 2.15 0.85 -1.3 -0.8}
 
-test overload-missing {a record without integrator two's outputs fails} -body {
+# After the overload's end the bits keep the overload's pattern for 20 bits (zeros at bits 2, 10 and 18), then
+# alternate from a zero: the window from bit 13 holds bits 13 to 19 (a sum of +5) and nine alternating bits
+# (-1), so a mean of 4/16 = 0.25; the window from bit 12 sums to +6
+test overload-recovery {the recovery is the first bit from which every 16-bit window has a mean within +/-0.25} -body {
+    dict get [run_post overload_post.tcl [overload_record positive.txt 1 0.8 1.3]] recovery_cycles
+} -result 13
+
+test overload-missing {a record without integrator one's outputs fails} -body {
     set path [file join [tcltest::temporaryDirectory] bare.txt]
     set handle [open $path w]
-    puts $handle "time  v(dout)  v(dclk)  v(xdut.rsts)  period  vddl"
-    puts $handle "0  0  0  0  1e-6  1.2"
-    puts $handle "1e-9  0  0  0  1e-6  1.2"
+    puts $handle "time  v(dout)  v(dclk)  v(xdut.rsts)  v(xdut.v2p)  v(xdut.v2n)  period  vddl  overload_end"
+    puts $handle "0  0  0  0  1.5  1.5  1e-6  1.2  1e-4"
+    puts $handle "1e-9  0  0  0  1.5  1.5  1e-6  1.2  1e-4"
     close $handle
     run_post overload_post.tcl $path
-} -returnCodes error -match glob -result {*no column 'v(xdut.v2p)'*}
+} -returnCodes error -match glob -result {*no column 'v(xdut.v1p)'*}
