@@ -3,7 +3,7 @@ Integrator one offset, drift over 128 cycles with the input shorted and the refe
 * of the sign-off's time, and at tt reltol 5e-4 with trtol 14 moved its offsets by -2.2 to +1.0 uV against
 * reltol 1e-4 with trtol 7 at 0.45 of the time (see the design notes, Simulator options compared)
 .option reltol=5e-4 trtol=14
-.param vdd=3.3 mode=0
+.param vdd=3.3 mode=0 chop=1
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=1u
 .csparam per_s={per}
@@ -38,10 +38,10 @@ rd d_s d 200
 vdb db_s 0 pulse({vdd} 0 {ramp+3*per+15n} 2n 2n {2*per-2n} {4*per})
 rdb db_s db 200
 
-* clock, chopper enable and reset through 200 Ohm
+* clock, chopper enable (held low with chop=0, as `make drift` does once) and reset through 200 Ohm
 vclk clk_s 0 pulse(0 {vdd} {ramp+10n} 2n 2n {per/2-2n} {per})
 rclk clk_s clk 200
-vchop chop_s 0 pwl(0 0 {ramp} {vdd})
+vchop chop_s 0 pwl(0 0 {ramp} {chop*vdd})
 rchop chop_s chop 200
 vrst rst_s 0 pwl(0 0 {ramp} {vdd} {ramp+4.25*per} {vdd} {ramp+4.25*per+2n} 0)
 rrst rst_s rst 200
