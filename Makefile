@@ -17,7 +17,7 @@ MODEL_OUT := build/signoff/modulator/spec/model
 DROP ?= 1024
 PIP := python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all layout sim check test plots clean crossings overload decimator flow
+.PHONY: all layout sim check test plots clean crossings overload decimator flow soa drift
 
 all: $(NETLISTS) $(STRESS) $(LAYOUT)
 
@@ -46,17 +46,29 @@ build/stress/%.ctl: benches/%.sp netlist/modulator.spice $(NETLISTS) scripts/str
 sim: all
 	signoff sim $(CONFIG) modulator --corner tt
 
-# Run every configuration and the tests even when one fails, and fail at the end if any did
+# Run every configuration and the tests even when one fails, and fail at the end if any did.
+# The leaf configurations run on one core beside the modulator's, whose long runs leave cores idle at their end.
+LEAF_CONFIGS := signoff/integrator1.toml
+
 check: all
 	@status=0; \
 	$(MAKE) test || status=1; \
-	signoff run signoff/integrator1.toml || status=1; \
+	mkdir -p build/check; pids=""; \
+	for config in $(LEAF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j 1 --out build/signoff/$$name > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(LEAF_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# Run the Tcl and the Python tests even when one fails, and fail at the end if either did
+# Install the modules that the tests import, then run the Tcl and the Python tests even when one fails
 test:
+	@for module in numpy pytest; do \
+	    python3 -c "import $$module" 2>/dev/null || { echo "installing $$module with pip"; $(PIP) $$module; }; \
+	done
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	python3 -m pytest -v tests || status=1; \
@@ -92,10 +104,30 @@ crossings: all
 	done; \
 	exit $$status
 
-# Run the whole modulator at 0.9 FS in both modes, at tt and at the corner with the least swing
+# Run the whole modulator at +0.9 and -0.9 FS in both modes, at tt and at the corner with the least swing:
+# 128 bits of overload from reset, then 0 V until the bit pattern is normal again (8 runs)
 overload: all
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) overload --corner $(OVERLOAD_CORNERS) --at mode=0,1 -j $(JOBS) --out build/crossings/overload 2>&1 | tee build/crossings/overload.log
+	signoff sim $(CROSSINGS) overload --corner $(OVERLOAD_CORNERS) --at mode=0,1 --at level=0.9,-0.9 -j $(JOBS) --out build/crossings/overload 2>&1 | tee build/crossings/overload.log
+
+# Run the modulator deck at ff_hot in both modes with the kit cards' safe-operating-area warnings on,
+# and count them by kind, card and block (about 40 minutes on two cores; not in CI)
+soa: all
+	@mkdir -p build/soa
+	signoff sim $(CROSSINGS) soa --corner ff_hot --at mode=0,1 -j 2 --out build/soa/runs 2>&1 | tee build/soa/soa.log
+
+# Offset drift of integrator one: int1_offset at tt in both modes, 12 mismatch samples at -40, 27 and 85 C
+# (72 runs), then 6 samples with CHOP held low at 27 C, mode 0; not in CI
+drift: all
+	@mkdir -p build/drift
+	signoff sim $(CONFIG) int1_offset --corner tt --samples 12 --at temp=-40,27,85 --at mode=0,1 -j 8 --out build/drift/chopped > build/drift/chopped.log 2>&1 || { tail -5 build/drift/chopped.log; exit 1; }
+	@# without the chopper the offset may leave the row's window, so the status is printed and all six offsets are required
+	signoff sim $(CONFIG) int1_offset --corner tt --samples 6 --at mode=0 --at chop=0 -j 6 --out build/drift/unchopped > build/drift/unchopped.log 2>&1; echo "signoff sim exited with $$?"
+	@echo "== chopper on, build/drift/chopped" > build/drift/drift.txt
+	tclsh scripts/drift.tcl build/drift/chopped/spec/values.csv >> build/drift/drift.txt
+	@echo "== chopper held off (CHOP low), build/drift/unchopped" >> build/drift/drift.txt
+	tclsh scripts/drift.tcl -offset 6 build/drift/unchopped/spec/values.csv >> build/drift/drift.txt
+	@cat build/drift/drift.txt
 
 clean:
 	rm -rf build

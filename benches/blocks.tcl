@@ -32,6 +32,41 @@ if {[regexp -line {^\*\s*integrator1, extracted} $netlist]} {
 }
 set params [dict create]
 
+# Key the parameters by everything that sets them: the netlists, the corner's header, the mode and the scripts
+proc content {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set keyed [list [content $env(SIGNOFF_NETLIST)] [string map [list $folder {}] [content $env(SIGNOFF_HEADER)]] \
+    $vdd $mode $env(SIGNOFF_TEMP) $allow_schematic]
+foreach script {blocks.tcl measure.tcl loop.tcl modelsim.tcl} {
+    lappend keyed [content [file join $root benches $script]]
+}
+set key_file [file join $folder block_key.txt]
+set handle [open $key_file w]
+puts -nonewline $handle [join $keyed "\n"]
+close $handle
+set key [lindex [exec sha256sum $key_file] 0]
+file delete $key_file
+set shared [file join $root build blocks $key]
+
+# The quick set takes the full set's parameters where the model bench has already written them at this corner;
+# the full set always simulates, so the model's own figures never come from a stored run
+if {$quick && [file exists [file join $shared params.txt]]} {
+    file copy -force [file join $shared params.txt] [file join $folder params.txt]
+    puts "block parameters taken from the full set in [file join $shared params.txt], key $key"
+    set handle [open [file join $folder params.txt]]
+    foreach line [split [string trim [read $handle]] "\n"] {
+        lassign $line name value source
+        puts [format "param %s = %.6g %s" $name $value $source]
+    }
+    close $handle
+    exit 0
+}
+puts "block parameter key $key"
+
 proc keep {name value source} {
     global params
     if {![string is double -strict $value] || $value ne $value} {
@@ -389,3 +424,10 @@ dict for {name entry} $params {
 }
 close $handle
 puts "wrote [file join $folder params.txt]"
+
+# Store the full set for the agreement run of the modulator bench at the same corner
+if {!$quick} {
+    file mkdir $shared
+    file copy -force [file join $folder params.txt] [file join $shared params.txt.part]
+    file rename -force [file join $shared params.txt.part] [file join $shared params.txt]
+}
