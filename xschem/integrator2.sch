@@ -657,3 +657,34 @@ C {lab_pin.sym} 1540 930 0 0 {name=l430 lab=AVSS}
 T {VBNC has no decoupling unit here, so it is taken below the 183 fF of integrator one.} 640 960 0 0 0.2 0.2 {}
 T {Each bottom plate carries one or two units of Cs2 against four of Cs1.} 640 980 0 0 0.2 0.2 {}
 T {PCX, NCX and NRX have no like node and are taken as short local nets.} 640 1000 0 0 0.2 0.2 {}
+T {reset precharge of the CMFB capacitors, as in integrator one} 640 1100 0 0 0.4 0.4 {}
+T {In reset VCMFB sits on VCMREF, so the sinks conduct as soon as the bias comes up, and the outputs sit on VCM,
+so the input pair is balanced while the tail current arrives and Cc holds its operating charge when reset ends.} 640 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 1250 0 0 {name=MCRS l=0.6u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1250 0 0 {name=l431 lab=RST}
+C {lab_pin.sym} 680 1220 0 1 {name=l432 lab=VCMFB}
+C {lab_pin.sym} 680 1280 0 1 {name=l433 lab=VCMREF}
+C {lab_pin.sym} 680 1250 0 1 {name=l434 lab=AVSS}
+T {as the Cr switches} 620 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MOPN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1250 0 0 {name=l435 lab=RST}
+C {lab_pin.sym} 920 1220 0 1 {name=l436 lab=OUTP}
+C {lab_pin.sym} 920 1280 0 1 {name=l437 lab=VCM}
+C {lab_pin.sym} 920 1250 0 1 {name=l438 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1250 0 0 {name=MOPP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1250 0 0 {name=l439 lab=RSTB}
+C {lab_pin.sym} 1160 1220 0 1 {name=l440 lab=VCM}
+C {lab_pin.sym} 1160 1280 0 1 {name=l441 lab=OUTP}
+C {lab_pin.sym} 1160 1250 0 1 {name=l442 lab=AVDD}
+T {TG to VCM: a fraction of the reset TG across Ci2, enough for the power-up ramp} 860 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 1250 0 0 {name=MONN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 1250 0 0 {name=l443 lab=RST}
+C {lab_pin.sym} 1400 1220 0 1 {name=l444 lab=OUTN}
+C {lab_pin.sym} 1400 1280 0 1 {name=l445 lab=VCM}
+C {lab_pin.sym} 1400 1250 0 1 {name=l446 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 1250 0 0 {name=MONP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 1250 0 0 {name=l447 lab=RSTB}
+C {lab_pin.sym} 1640 1220 0 1 {name=l448 lab=VCM}
+C {lab_pin.sym} 1640 1280 0 1 {name=l449 lab=OUTN}
+C {lab_pin.sym} 1640 1250 0 1 {name=l450 lab=AVDD}
+T {as above} 1340 1300 0 0 0.2 0.2 {}
