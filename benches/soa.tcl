@@ -16,12 +16,14 @@ modulator_deck $root modulator.sp [file join $folder soa.sp] {".param SWSOA=1"}
 
 puts "transistor run with the cards' warnings at $env(SIGNOFF_CORNER), mode $env(SIGNOFF_MODE)"
 cd $folder
-# Count the warnings as they stream past, since the run prints millions of them
+# Count the warnings as they stream past, since the run prints millions of them. ngspice prints them on
+# stdout, which is buffered, so only stdout goes through the counter: stderr mixed into the same pipe
+# cut warning lines in two.
 set counter [file join $root scripts soa_count.awk]
-set status [catch {exec ngspice -b soa.sp |& awk -f $counter > [file join $folder soa.log]} message]
+set status [catch {exec ngspice -b soa.sp 2> [file join $folder soa.err] | awk -f $counter > [file join $folder soa.log]} message]
 cd $root
 if {$status || [catch {exec grep -c "^Total analysis time" [file join $folder soa.log]} count] || $count < 2} {
-    error "the run with the cards' warnings failed, see soa.log: $message"
+    error "the run with the cards' warnings failed, see soa.log and soa.err: $message"
 }
 
 # Print the warning counts and the stress figures of the same run
