@@ -111,7 +111,7 @@ overload: all
 	signoff sim $(CROSSINGS) overload --corner $(OVERLOAD_CORNERS) --at mode=0,1 --at level=0.9,-0.9 -j $(JOBS) --out build/crossings/overload 2>&1 | tee build/crossings/overload.log
 
 # Run the modulator deck at ff_hot in both modes with the kit cards' safe-operating-area warnings on,
-# and count them by kind, card and block (about 40 minutes on two cores; not in CI)
+# cut to 90 cycles, and count them by kind, card and block (not in CI)
 soa: all
 	@mkdir -p build/soa
 	signoff sim $(CROSSINGS) soa --corner ff_hot --at mode=0,1 -j 2 --out build/soa/runs 2>&1 | tee build/soa/soa.log
