@@ -12,20 +12,23 @@ set folder $env(SIGNOFF_DIR)
 set root $modelsim::root
 
 # Build the modulator's run deck with the cards' warnings switched on. ngspice keeps about 60 bytes for
-# every warning that it prints, and the whole deck of 280 cycles printed about 200 million warnings in
-# about half of its run at ff_hot, where the machine's 23 GB ran out. This deck is cut to 90 cycles:
-# power-up, reset, 33 bits at +0.5 V, the flip and 45 bits at -0.5 V, about 8 GB.
+# every warning that it prints: the whole deck of 280 cycles at ff_hot, mode 0, had printed 194 million
+# warnings and held 12.2 GB when the machine's 23 GB ran out, with mode 1 running beside it. This deck
+# is cut to 90 cycles: power-up, reset, 33 bits at +0.5 V, the flip and 45 bits at -0.5 V.
 modulator_deck $root modulator.sp [file join $folder soa.sp] {".param SWSOA=1"}
 set handle [open [file join $folder soa.sp]]
 set deck [read $handle]
 close $handle
 foreach {long short} {
-    ".param t_flip=\{ramp\+139.75\*per\}" ".param t_flip={ramp+44.75*per}"
-    "let stop = ramp_s \+ 280 \* per_s" "let stop = ramp_s + 90 * per_s"
+    ".param t_flip={ramp+139.75*per}" ".param t_flip={ramp+44.75*per}"
+    "let stop = ramp_s + 280 * per_s" "let stop = ramp_s + 90 * per_s"
 } {
-    if {[regsub -line "^$long\$" $deck $short deck] != 1} {
-        error "benches/modulator.sp has no line $long to shorten"
+    set lines [split $deck "\n"]
+    set at [lsearch -exact $lines $long]
+    if {$at < 0 || [llength [lsearch -all -exact $lines $long]] != 1} {
+        error "benches/modulator.sp has no single line \"$long\" to shorten"
     }
+    set deck [join [lreplace $lines $at $at $short] "\n"]
 }
 set handle [open [file join $folder soa.sp] w]
 puts -nonewline $handle $deck
