@@ -103,7 +103,7 @@ set rows {
         {p 0.8 0.4 1 {VGN P2B TOPN}} {p 0.8 0.4 1 {VCM P1B TOPN}}
     }
     {
-        {p 0.5 0.5 1 {NAND_POS_MID D AVDD}} {p 2 0.5 1 {POS_REFP_B P2D AVDD}} {p 2 0.5 1 {POS_REFP_B D AVDD}}
+        {p 0.5 0.5 1 {AVSS P2D NOR_POS_MID}} {p 2 0.5 1 {POS_REFP_B P2D AVDD}} {p 2 0.5 1 {POS_REFP_B D AVDD}}
         {p 2 0.5 1 {NOR_POS_MID P2DB AVDD}} {p 2 0.5 1 {POS_REFN D NOR_POS_MID}}
         {p 6 0.4 1 {CR_POS_OUT P1DB OUTP}} {p 2 0.4 1 {CR_POS_OUT P2DB VCM}}
         {p 6 0.4 1 {COREA CHAB OUTP}} {p 6 0.4 1 {COREB CHBB OUTP}}
@@ -121,10 +121,10 @@ set rows {
         {p 6 0.4 1 {OUTN CHBB COREA}} {p 6 0.4 1 {OUTN CHAB COREB}}
         {p 2 0.4 1 {VCM P2DB CR_NEG_OUT}} {p 6 0.4 1 {OUTN P1DB CR_NEG_OUT}}
         {p 2 0.5 1 {NOR_NEG_MID DB NEG_REFN}} {p 2 0.5 1 {AVDD P2DB NOR_NEG_MID}}
-        {p 2 0.5 1 {AVDD DB NEG_REFP_B}} {p 2 0.5 1 {AVDD P2D NEG_REFP_B}} {p 0.5 0.5 1 {AVDD DB NAND_NEG_MID}}
+        {p 2 0.5 1 {AVDD DB NEG_REFP_B}} {p 2 0.5 1 {AVDD P2D NEG_REFP_B}} {p 0.5 0.5 1 {NOR_NEG_MID P2D AVSS}}
     }
     {
-        {n 0.5 0.6 1 {NOR_POS_MID P2DB AVSS}} {n 1 0.6 1 {POS_REFP_B P2D NAND_POS_MID}} {n 1 0.6 1 {NAND_POS_MID D AVSS}}
+        {n 0.5 0.6 1 {AVDD DB NAND_POS_MID}} {n 1 0.6 1 {POS_REFP_B P2D NAND_POS_MID}} {n 1 0.6 1 {NAND_POS_MID D AVSS}}
         {n 1 0.6 1 {POS_REFN P2DB AVSS}} {n 1 0.6 1 {POS_REFN D AVSS}}
         {n 3 0.45 1 {CR_POS_OUT P1D OUTP}} {n 2 0.45 1 {CR_POS_OUT P2D VCM}}
         {n 1.2 0.45 1 {CR_POS_CTRL P1 CMFB}} {n 1.2 0.45 1 {CR_POS_CTRL P2 CMREF}}
@@ -137,7 +137,7 @@ set rows {
         {n 1.2 0.45 1 {CMREF P2 CR_NEG_CTRL}} {n 1.2 0.45 1 {CMFB P1 CR_NEG_CTRL}}
         {n 2 0.45 1 {VCM P2D CR_NEG_OUT}} {n 3 0.45 1 {OUTN P1D CR_NEG_OUT}}
         {n 1 0.6 1 {AVSS DB NEG_REFN}} {n 1 0.6 1 {AVSS P2DB NEG_REFN}}
-        {n 1 0.6 1 {AVSS DB NAND_NEG_MID}} {n 1 0.6 1 {NAND_NEG_MID P2D NEG_REFP_B}} {n 0.5 0.6 1 {AVSS P2DB NOR_NEG_MID}}
+        {n 1 0.6 1 {AVSS DB NAND_NEG_MID}} {n 1 0.6 1 {NAND_NEG_MID P2D NEG_REFP_B}} {n 0.5 0.6 1 {NAND_NEG_MID D AVDD}}
     }
 }
 

@@ -541,28 +541,30 @@ C {lab_pin.sym} 560 3890 0 1 {name=l345 lab=AVDD}
 C {lab_pin.sym} 560 3950 0 1 {name=l346 lab=IBB}
 T {holds IBB to AVDD} 520 3970 0 0 0.2 0.2 {}
 T {series-node keepers} 0 4190 0 0 0.4 0.4 {}
-T {Each keeper makes its gate's series node the inverse of the input next to the rail, so the node
-never floats. A floating node took the turning-off device's channel charge and went 0.5 V past the rail.} 0 4230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4400 0 0 {name=MLA5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 4400 0 0 {name=l347 lab=D}
+T {Each keeper is a follower that holds its gate's series node a threshold inside the rails while the device next to
+the rail is off: an NMOS from AVDD on the NAND nodes, a PMOS to AVSS on the NOR nodes. A floating node took the
+turning-off device's channel charge and went 0.74 V past AVSS; a PMOS keeper that held it at AVDD let P2D's rise
+kick it 0.62 V above AVDD (overload bench, tt); a threshold inside the rails, the kicks stay within them.} 0 4230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4400 0 0 {name=MLA5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4400 0 0 {name=l347 lab=DB}
 C {lab_pin.sym} 20 4370 0 1 {name=l348 lab=AVDD}
 C {lab_pin.sym} 20 4430 0 1 {name=l349 lab=NAND_POS_MID}
-C {lab_pin.sym} 20 4400 0 1 {name=l350 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 4400 0 0 {name=MLB5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4400 0 0 {name=l351 lab=P2DB}
+C {lab_pin.sym} 20 4400 0 1 {name=l350 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 4400 0 0 {name=MLB5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4400 0 0 {name=l351 lab=P2D}
 C {lab_pin.sym} 320 4370 0 1 {name=l352 lab=NOR_POS_MID}
 C {lab_pin.sym} 320 4430 0 1 {name=l353 lab=AVSS}
-C {lab_pin.sym} 320 4400 0 1 {name=l354 lab=AVSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 4400 0 0 {name=MLC5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 4400 0 0 {name=l355 lab=DB}
+C {lab_pin.sym} 320 4400 0 1 {name=l354 lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 4400 0 0 {name=MLC5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 4400 0 0 {name=l355 lab=D}
 C {lab_pin.sym} 620 4370 0 1 {name=l356 lab=AVDD}
 C {lab_pin.sym} 620 4430 0 1 {name=l357 lab=NAND_NEG_MID}
-C {lab_pin.sym} 620 4400 0 1 {name=l358 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 4400 0 0 {name=MLD5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 4400 0 0 {name=l359 lab=P2DB}
+C {lab_pin.sym} 620 4400 0 1 {name=l358 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 4400 0 0 {name=MLD5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 4400 0 0 {name=l359 lab=P2D}
 C {lab_pin.sym} 920 4370 0 1 {name=l360 lab=NOR_NEG_MID}
 C {lab_pin.sym} 920 4430 0 1 {name=l361 lab=AVSS}
-C {lab_pin.sym} 920 4400 0 1 {name=l362 lab=AVSS}
+C {lab_pin.sym} 920 4400 0 1 {name=l362 lab=AVDD}
 T {smallest devices} -40 4450 0 0 0.2 0.2 {}
 T {reset precharge of the CMFB capacitors} 0 4590 0 0 0.4 0.4 {}
 T {In reset CMFB sits on CMREF, so the CMFB sinks conduct as soon as the bias comes up, and the

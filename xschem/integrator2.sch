@@ -452,11 +452,11 @@ C {lab_pin.sym} 720 -730 0 1 {name=l294 lab=NX1}
 C {lab_pin.sym} 720 -670 0 1 {name=l295 lab=AVSS}
 C {lab_pin.sym} 720 -700 0 1 {name=l296 lab=AVSS}
 T {VREFP to P side on D} 640 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 950 -700 0 0 {name=MPK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 930 -700 0 0 {name=l411 lab=D}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 -700 0 0 {name=MNK1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 930 -700 0 0 {name=l411 lab=DB}
 C {lab_pin.sym} 970 -730 0 1 {name=l412 lab=AVDD}
 C {lab_pin.sym} 970 -670 0 1 {name=l413 lab=NX1}
-C {lab_pin.sym} 970 -700 0 1 {name=l414 lab=AVDD}
+C {lab_pin.sym} 970 -700 0 1 {name=l414 lab=AVSS}
 T {MPK1 holds NX1 at AVDD while D is low.} 900 -640 0 0 0.2 0.2 {}
 T {Without it NX1 floats with P2D low, and the} 900 -620 0 0 0.2 0.2 {}
 T {charge of MNG1B kicks it about 0.5 V below} 900 -600 0 0 0.2 0.2 {}
@@ -482,11 +482,11 @@ C {lab_pin.sym} 1570 -730 0 1 {name=l310 lab=GREFNP}
 C {lab_pin.sym} 1570 -670 0 1 {name=l311 lab=AVSS}
 C {lab_pin.sym} 1570 -700 0 1 {name=l312 lab=AVSS}
 T {VREFN to P side on DB} 1240 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 -850 0 0 {name=MNK2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1530 -850 0 0 {name=l415 lab=P2DB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1550 -850 0 0 {name=MPK2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1530 -850 0 0 {name=l415 lab=P2D}
 C {lab_pin.sym} 1570 -880 0 1 {name=l416 lab=NX2}
 C {lab_pin.sym} 1570 -820 0 1 {name=l417 lab=AVSS}
-C {lab_pin.sym} 1570 -850 0 1 {name=l418 lab=AVSS}
+C {lab_pin.sym} 1570 -850 0 1 {name=l418 lab=AVDD}
 T {MNK2 holds NX2 at AVSS while P2DB is high.} 1600 -880 0 0 0.2 0.2 {}
 T {Without it NX2 floats with D high, and the charge} 1600 -860 0 0 0.2 0.2 {}
 T {of MPG2A kicks it about 0.5 V above AVDD as P2DB rises.} 1600 -840 0 0 0.2 0.2 {}
@@ -511,12 +511,12 @@ C {lab_pin.sym} 720 -230 0 1 {name=l326 lab=NX3}
 C {lab_pin.sym} 720 -170 0 1 {name=l327 lab=AVSS}
 C {lab_pin.sym} 720 -200 0 1 {name=l328 lab=AVSS}
 T {VREFP to N side on DB} 640 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 950 -200 0 0 {name=MPK3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 930 -200 0 0 {name=l419 lab=DB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 -200 0 0 {name=MNK3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 930 -200 0 0 {name=l419 lab=D}
 C {lab_pin.sym} 970 -230 0 1 {name=l420 lab=AVDD}
 C {lab_pin.sym} 970 -170 0 1 {name=l421 lab=NX3}
-C {lab_pin.sym} 970 -200 0 1 {name=l422 lab=AVDD}
-T {keeper of NX3, as MPK1} 1000 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 970 -200 0 1 {name=l422 lab=AVSS}
+T {keeper of NX3, as MNK1} 1000 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 0 {name=MPG4A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -500 0 0 {name=l329 lab=P2DB}
 C {lab_pin.sym} 1320 -530 0 1 {name=l330 lab=AVDD}
@@ -538,13 +538,13 @@ C {lab_pin.sym} 1570 -230 0 1 {name=l342 lab=GREFNN}
 C {lab_pin.sym} 1570 -170 0 1 {name=l343 lab=AVSS}
 C {lab_pin.sym} 1570 -200 0 1 {name=l344 lab=AVSS}
 T {VREFN to N side on D} 1240 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 -350 0 0 {name=MNK4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1530 -350 0 0 {name=l423 lab=P2DB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1550 -350 0 0 {name=MPK4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1530 -350 0 0 {name=l423 lab=P2D}
 C {lab_pin.sym} 1570 -380 0 1 {name=l424 lab=NX4}
 C {lab_pin.sym} 1570 -320 0 1 {name=l425 lab=AVSS}
-C {lab_pin.sym} 1570 -350 0 1 {name=l426 lab=AVSS}
-T {keeper of NX4, as MNK2} 1600 -360 0 0 0.2 0.2 {}
-T {logic: NMOS 1/0.6 um, PMOS 2/0.5 um, keepers 0.5 um wide, rated for 3.6 V} 640 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1570 -350 0 1 {name=l426 lab=AVDD}
+T {keeper of NX4, as MPK2} 1600 -360 0 0 0.2 0.2 {}
+T {logic: NMOS 1/0.6 um, PMOS 2/0.5 um, keepers 0.5 um wide followers a threshold inside the rails (see integrator one), rated for 3.6 V} 640 -100 0 0 0.2 0.2 {}
 T {wire loads} 640 90 0 0 0.4 0.4 {}
 T {Values come from integrator one's extracted netlist for like nodes, until this block is drawn.} 640 130 0 0 0.2 0.2 {}
 C {capa.sym} 700 200 0 0 {name=Cw1 value=170f m=1 lvs_ignore=open}
