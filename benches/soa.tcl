@@ -42,7 +42,9 @@ cd $folder
 set counter [file join $root scripts soa_count.awk]
 set status [catch {exec ngspice -b soa.sp 2> [file join $folder soa.err] | awk -f $counter > [file join $folder soa.log]} message]
 cd $root
-if {$status || [catch {exec grep -c "^Total analysis time" [file join $folder soa.log]} count] || $count < 2} {
+# The deck's first transient prints its analysis time; the second, the stress rerun, prints none but the figures
+if {$status || [catch {exec grep -c "^Total analysis time" [file join $folder soa.log]} count] || $count < 1
+        || [catch {exec grep -c "^rail_excess_v = " [file join $folder soa.log]} count] || $count < 1} {
     error "the run with the cards' warnings failed, see soa.log and soa.err: $message"
 }
 

@@ -281,7 +281,7 @@ Integrator one is drawn in Magic. Its extracted netlist is what every bench simu
 Operation
 ---------
 
-Hold RST high while the supply comes up and for at least 8 clock cycles after. While reset is asserted the chopper is held in its straight state, both integrators' feedback capacitors are shorted, D is held low and the comparator stays precharged. Reset asserts as soon as RST rises. Its end is taken from RST just after a falling CLK edge, so the first integration phase and the chopper's first state are the same after every reset. The first bit after reset is decided on the states after one integration with D low. DOUT carries it at the first rising DCLK edge that comes more than half a period after the release, because the edge before that still carries the bit decided during reset. CHOP low freezes the chopper in its straight state, for test only, and the offset is then no longer removed.
+Hold RST high while the supply comes up and for at least 8 clock cycles after. While reset is asserted the chopper is held in its straight state, both integrators' feedback capacitors are shorted, their outputs are held at VCM and their common-mode feedback nodes at their references, D is held low and the comparator stays precharged. Reset asserts as soon as RST rises. Its end is taken from RST just after a falling CLK edge, so the first integration phase and the chopper's first state are the same after every reset. The first bit after reset is decided on the states after one integration with D low. DOUT carries it at the first rising DCLK edge that comes more than half a period after the release, because the edge before that still carries the bit decided during reset. CHOP low freezes the chopper in its straight state, for test only, and the offset is then no longer removed.
 
 Decimator
 ---------

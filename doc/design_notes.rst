@@ -24,7 +24,7 @@ ff, -40 C, 3.6 V   3.59 to 3.97      1.71 to 1.94  1.02          2.39          0
 ff, 85 C, 3.0 V    5.94 to 6.40      2.77 to 3.01  1.70          4.05          1.49          2.87
 =================  ================  ============  ============  ============  ============  =============
 
-The chopper margin runs from the fall of p2d to the first fall of CHA or CHB, and the release from the falling clock edge to the fall of RSTS. CHB rises 0.70 to 0.88 ns after CHA falls (and the other way round) at the three corners. The later of CHA's fall and CHAB's rise comes 0.35 to 0.46 ns before the earlier of CHB's rise and CHBB's fall. The chopper settles 2.3 to 2.5 ns after p1 rises. RSTS rises 1.44 to 1.54 ns after RST at the three corners. The table and these figures are those of the present block with the sign-off options (trtol 28): ``signoff sim signoff/modulator.toml phase_generator`` at tt, ss_cold and ff_hot, and ``make crossings`` for the three crossings, on commit a587ec2. At the two outer crossings the non-overlap and lag windows are missed (up to 9.37 ns and 4.39 ns at ss, 85 C, down to 3.59 ns and 1.71 ns at ff, -40 C), as they were in the first cut. The order of the edges, which is what the integrators need, holds with at least 1.02 ns in every run. The crossings keep each corner's own resistor and capacitor models (wcs at ss, bcs at ff), because ``--at`` sets only the temperature, the supply and parameters.
+The chopper margin runs from the fall of p2d to the first fall of CHA or CHB, and the release from the falling clock edge to the fall of RSTS. CHB rises 0.70 to 0.88 ns after CHA falls (and the other way round) at the three corners. The later of CHA's fall and CHAB's rise comes 0.35 to 0.46 ns before the earlier of CHB's rise and CHBB's fall. The chopper settles 2.3 to 2.5 ns after p1 rises. RSTS rises 1.44 to 1.54 ns after RST at the three corners. The table and these figures are those of the block before its non-overlap ramps were weakened (see Repairs after the review of the built modulator, Phase generator's windows), with the sign-off options (trtol 28): ``signoff sim signoff/modulator.toml phase_generator`` at tt, ss_cold and ff_hot, and ``make crossings`` for the three crossings, on commit a587ec2. At the two outer crossings the non-overlap and lag windows are missed (up to 9.37 ns and 4.39 ns at ss, 85 C, down to 3.59 ns and 1.71 ns at ff, -40 C), as they were in the first cut. The order of the edges, which is what the integrators need, holds with at least 1.02 ns in every run. The crossings keep each corner's own resistor and capacitor models (wcs at ss, bcs at ff), because ``--at`` sets only the temperature, the supply and parameters.
 
 With this block, before its chopper's reset devices and before integrator one was drawn, int1_offset gave 8.2 uV (sample 1) and 36.0 uV (sample 2) at typical in mode 0 (``signoff sim signoff/modulator.toml int1_offset --corner tt --samples 2 --at mode=0``), and int1_step settled in 56.8 to 108.8 ns in mode 1 over the three corners and -40, 27 and 85 C, with the full 0.500 V step (``--corner tt,ss_cold,ff_hot --at mode=1``).
 
@@ -287,7 +287,7 @@ Offset read locked to the chopper
    With D alternating every cycle in an early offset run, D was locked to the chopper state and the offset read -114 uV. With D held low instead (first int1_offset bench), the DAC switches of the two sides, a PMOS on one and an NMOS on the other, injected unequal charge every cycle outside the chopper, and one sample read -169 uV at typical in mode 0 (the same sample read 14 uV with the new pattern, clean-clone CI run of commit 13c944e). The bench now drives D with the pattern + - - +, which has no mean, is not locked to the chopper, and cancels the DAC switches' charge over 128 cycles.
 
 Series node of the DAC gate below AVSS
-   Each PMOS DAC switch to VREFP is driven by a NAND of P2D and D (or DB), whose two NMOS devices in series share a node (NAND_POS_MID, NAND_NEG_MID). In the modulator bench with integrator one extracted that node falls about 0.74 V below AVSS, where its junction clamps it (``rail_excess_v`` 0.729 to 0.741 V in all six runs of the clean-clone CI run of commit a587ec2; in a plain ngspice copy of the tt, mode 0 deck, NAND_POS_MID crossed -0.5 V at 12.74 us, after reset). The upper NMOS then has 0.7 V of gate drive against its kicked source and about 4.0 V across it: the largest abs(Vds) of the modulator bench is 4.02 V at tt, 3.3 V and 4.32 V at ff_hot, 3.6 V, against 3.6 V elsewhere. The node is left floating at 0 V whenever P2D is low, and the likely cause is the lower device's channel charge when D falls; that mechanism was not simulated apart. In int1_step, where D comes from a source through 200 Ohm, the same node goes 0.31 V past a rail. No limit covers it (the plan has each bench print its largest abs(Vgs) and abs(Vds), and the datasheet state the overstress), and the design was not changed in this revision. The fix to try first is the order of the stack, with the slower P2D edge at the bottom, or a small capacitance on the series node.
+   Each PMOS DAC switch to VREFP is driven by a NAND of P2D and D (or DB), whose two NMOS devices in series share a node (NAND_POS_MID, NAND_NEG_MID). In the modulator bench with integrator one extracted that node falls about 0.74 V below AVSS, where its junction clamps it (``rail_excess_v`` 0.729 to 0.741 V in all six runs of the clean-clone CI run of commit a587ec2; in a plain ngspice copy of the tt, mode 0 deck, NAND_POS_MID crossed -0.5 V at 12.74 us, after reset). The upper NMOS then has 0.7 V of gate drive against its kicked source and about 4.0 V across it: the largest abs(Vds) of the modulator bench is 4.02 V at tt, 3.3 V and 4.32 V at ff_hot, 3.6 V, against 3.6 V elsewhere. The node is left floating at 0 V whenever P2D is low, and the likely cause is the lower device's channel charge when D falls; that mechanism was not simulated apart. (Repaired since with keepers; see Repairs after the review of the built modulator.) In int1_step, where D comes from a source through 200 Ohm, the same node goes 0.31 V past a rail. No limit covers it (the plan has each bench print its largest abs(Vgs) and abs(Vds), and the datasheet state the overstress), and the design was not changed in this revision. The fix to try first is the order of the stack, with the slower P2D edge at the bottom, or a small capacitance on the series node.
 
 Integrator two
 --------------
@@ -393,7 +393,7 @@ Results
    The phase generator misses its non-overlap and lag windows at ss_hot and ff_cold, as before, and keeps the order of the edges with at least 1.02 ns. Its slowest edge at ss_hot rose from 1.83 to 1.92 ns with the chopper's reset devices, within the 2 ns budget.
 
 Overload at 0.9 FS
-   ``make overload JOBS=4`` on commit 0d04bb4 ran the whole modulator at +0.9 and -0.9 V (0.9 FS DC) at tt and ss_cold in both modes. At tt in both modes and at ss_cold in mode 0 the bit means were +0.891 and -0.875 (ideal +0.9 and -0.9), and integrator two's differential output reached -2.50 and +1.47 V, each side between 0.23 and 2.81 V, so integrator two clips at this input, as expected beyond the 0.85 FS of stable range. The run at ss_cold in mode 1 stopped with "timestep too small" 0.915 us into the supply ramp, where integrator one's folding node FOLDA falls from about 1.7 V as the bias current comes on (the same event as the stops described under Simulator options compared). So the sign-off options still stop on a deck of this kind, and CI's modulator run at ss_cold in mode 1 ran through on the draw of its own step sequence. A cure at the cause would keep integrator one's CMFB sinks conducting while the supply and bias come up (the folding nodes rise to 2.3 V because the sinks are still off when the tail current arrives); it changes the drawn cell and is left for the next revision. An earlier overload run, on a deck whose clock still started before the supply, ran all four runs (bit means +0.891 and -0.875 at every one).
+   ``make overload JOBS=4`` on commit 0d04bb4 ran the whole modulator at +0.9 and -0.9 V (0.9 FS DC) at tt and ss_cold in both modes. At tt in both modes and at ss_cold in mode 0 the bit means were +0.891 and -0.875 (ideal +0.9 and -0.9), and integrator two's differential output reached -2.50 and +1.47 V, each side between 0.23 and 2.81 V, so integrator two clips at this input, as expected beyond the 0.85 FS of stable range. The run at ss_cold in mode 1 stopped with "timestep too small" 0.915 us into the supply ramp, where integrator one's folding node FOLDA falls from about 1.7 V as the bias current comes on (the same event as the stops described under Simulator options compared). So the sign-off options still stop on a deck of this kind, and CI's modulator run at ss_cold in mode 1 ran through on the draw of its own step sequence. A cure at the cause would keep integrator one's CMFB sinks conducting while the supply and bias come up (the folding nodes rise to 2.3 V because the sinks are still off when the tail current arrives); it changes the drawn cell and was left for the next revision (made since; see Repairs after the review of the built modulator). An earlier overload run, on a deck whose clock still started before the supply, ran all four runs (bit means +0.891 and -0.875 at every one).
 
 Bias cascode out of saturation at ss, 85 C, mode 1
    In the table above the cascode of leg 1b (XMC2 of the bias cell, into integrator one's IBB diode) was 101 mV out of saturation at ss_hot in mode 1, and kept only 50 mV at ss_cold in mode 1, a corner of CI. Integrator one's IBB diode takes 1.86 V at 10 uA there, and the cascode gate sat on IBIAS, two diodes of equal density above ground, while the mirrors below the cascodes had about 0.5 V of margin to spare. The cascode diodes of the reference (XMR3, XMR4) are now 16 um wide instead of 2 um, which lowers the cascode gates by about 0.2 V. ``signoff sim benches/crossings.toml bias`` then gave a margin of at least 112 mV in mode 1 (ss_hot) and 434 mV in mode 0, 222 mV at ss_cold in mode 1, and legs of 5.008 to 5.047 uA and 9.942 to 10.031 uA at tt, ss_hot, ss_cold and ff_cold. A width of 8 um left 58 mV at ss_hot. The mirrors' drains now sit below the reference diode's, which moves the legs by under 1 %.
@@ -985,3 +985,65 @@ Sinc3 decimator
 ``benches/decimator_tb.sv`` feeds the decimator constant, alternating, overload and seeded pseudo-random streams, and streams of the model (a 0.5 V sine and DC of 0, +0.5 and -0.7 V), and compares every word with a direct sinc3 FIR over the recorded bits. Strobe timing and missing words count as failures. It runs in Icarus and in Verilator, which starts from random register contents with a fixed seed. ``benches/decimator_reset_tb.sv`` starts clock, input and reset unknown in Icarus and checks every word and strobe bit from the reset through four words after it. The planted comb-delay fault (``tests/faults/comb_delay.patch``) gave 344 failing words, 172 in each simulator, in a copy of the tree.
 
 ``flow/decimator.tcl`` runs the kit's stock OpenROAD flow with the slow and fast corners, the fast mode's clock (488.28 ns) and a 5 % early and late derate, then times the routed block in OpenROAD at each corner alone. The run of commit 62a448b (``signoff sim signoff/modulator.toml decimator_tb decimator_flow``): 194 words checked in each simulator with no failure, no unknown output bit, setup slack 238.97 ns (slow corner), hold slack 0.101 ns (fast corner), no routing DRC, antenna or unrouted net, 1,588 cells and 21,842 um2, 111 s of flow on 2 cores. The flow reads one parasitics file from the kit's single rule set at both corners, common clock path pessimism is not removed, and the port budgets (DOUT and RST anywhere in the first half of the bit, outputs within 20 % of it) are the project's own choice, since the specification sets none. The hold slack is the strobe output against a minimum output delay of 0, after the flow's hold margin of 0.1 ns.
+
+Repairs after the review of the built modulator
+-----------------------------------------------
+
+A review of the built modulator found faults that no row of the specification sees. This section keeps each repair with its cause, its attempts and the run that shows it; ``doc/design_review.rst`` names the same runs. Where a figure below is from a commit before the last one, the commit is named, and the changes since are listed beside it.
+
+Series nodes of the DAC gates (R22)
+   Each DAC switch of both integrators is driven by a two-input gate of P2D (or P2DB) and D (or DB), and the series node of its stack floated whenever the device next to the rail was off: NAND_POS_MID and NAND_NEG_MID in integrator one (NMOS stacks), NOR_POS_MID and NOR_NEG_MID (PMOS stacks), and NX1 to NX4 in integrator two. A floating node took the turning-off device's channel charge and was kicked past the rail: 0.729 to 0.741 V below AVSS in all six modulator runs of the clean-clone CI run of commit a587ec2, with abs(Vds) up to 4.32 V at ff_hot, 3.6 V. Swapping the order of the stack (D at the rail, P2D on the output) was tried first, in trial copies of the modulator deck whose corner and commit were not kept, so their figures are not given here beyond this: the NAND node still went about 0.3 to 0.5 V below AVSS with the order swapped or not, because whichever device is at the rail, the node floats while that device is off. A keeper cures it at the cause: a device of 0.5 um width on the input next to the rail ties the series node to the opposite rail whenever that input turns the rail device off (a PMOS from AVDD gated by D on each NAND node, an NMOS to AVSS gated by P2DB on each NOR node; MPK1, MNK2, MPK3 and MNK4 in integrator two), so the node is always driven. The stack order is as before. The stress probes of every bench now print the largest excursion past a rail for each block (``rail_excess_xint1_v``, ``rail_excess_xint2_v`` and the others), so NX1 to NX4 are probed with every other node of integrator two. @@R22 figures@@
+
+Safe-operating-area warnings of the kit's cards (R23)
+   The kit's hv MOS cards (``sg13g2_moshv_parm.lib``, read on this machine) state "Maximum drain-source voltage: 3.3" in their header, and each card sets VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V, with SWSOA = 0 in ``sg13g2_moshv_mod.lib``, so ngspice warns only when a deck sets SWSOA to 1. Those files give no reason for the 3.0 V level against the 3.3 V of the header, and none is guessed here. ``make soa`` runs the modulator deck at ff_hot, 3.6 V, in both modes with ``.param SWSOA=1`` and counts the warnings by kind, card and block as ngspice prints them (``scripts/soa_count.awk``); its first run stopped on a warning line cut in two, because ngspice's buffered stdout and its stderr shared one pipe, and the bench now counts stdout alone. @@R23 figures@@
+
+   Every bench's stress probes now print, beside the largest abs(Vgs), abs(Vgd) and abs(Vds) of a conducting device (``vgs_max``, ``vgd_max``, ``vds_max``), the largest abs(Vgd), abs(Vgb) and abs(Vds) of any device in any state (``vgd_all_max``, ``vgb_all_max``, ``vds_all_max``), so an off device across a pumped node is seen directly.
+
+Power-up of the integrators (R24)
+   While the supply and bias ramped, integrator one's folding node FOLDA swung to 2.3 V and back, because its CMFB sinks were still off when the tail current arrived, and the overload deck stopped there at ss_cold in mode 1 (0.915 us, ``make overload`` on commit 0d04bb4). Integrator one now holds CMFB on CMREF in reset through an NMOS of the Cr switches' size, and its outputs on VCM through a transmission gate, so the sinks conduct as soon as the bias comes up and Cc holds its operating charge when reset ends (commit 2464a8a). The same overload runs on commit fe0aeab then ended at tt in all four cases and at ss_cold in three; the fourth, -0.9 FS in mode 1, stopped with "timestep too small" 0.985 us into the supply ramp ("trouble with node vrefp"). That stop was not reproduced in a plain ngspice copy of its deck, but the copy showed integrator two doing what integrator one had done: its folding node FP rose to 2.02 V at 0.949 us while FN stayed at 0.32 V, with the input pair unbalanced (VGP 1.16 V, VGN 1.28 V) and the outputs ending the ramp at 1.43 V against VCM at 1.5 V. Integrator two now has the same reset precharge (MCRS, MOPN, MOPP, MONN, MONP; commit 2ea02b9), and the same copy with the new netlist kept FP and FN within 0.30 V of each other and below 0.32 V through the ramp, with the outputs at 1.499 V when it ended. A plain ngspice copy of a run deck must drop the deck's own ``.param`` line of defaults (``vdd=3.3 ... mode=0``): in plain ngspice the later definition wins, so the copy otherwise runs at 3.3 V in mode 0 whatever the corner lines above it say, as the first copy of this stop did. @@R24 figures@@
+
+Phase generator's windows (R25)
+   At ff, -40 C and 3.6 V (ff_hot at -40 C, a point of the locked row that the drawn phase generator will carry) the non-overlap was 3.59 ns, under the row's 4 ns. Both non-overlap ramps were made weaker in the direction that sets the tail, MT1N (NMOS) and MT2P (PMOS). Each attempt ran ``signoff sim signoff/modulator.toml phase_generator --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at mode=0,1 -j 8`` (18 points):
+
+   ====================================  ==============  ==============  =============
+   MT1N, MT2P (W/L in um)                Non-overlap,    Non-overlap,    Non-overlap at
+                                         least (ns)      most (ns)       tt, 27 C (ns)
+   ====================================  ==============  ==============  =============
+   0.6/0.6, 1.4/0.5 (before, a587ec2)    3.59            9.37            5.67 to 6.13
+   0.4/0.6, 0.93/0.5                     4.06            10.83           not read
+   0.4/0.9, 0.93/0.75                    4.80            12.65           8.20
+   0.4/0.8, 0.93/0.7 (kept, a64fe5f)     4.65            12.09           7.46 to 7.87
+   ====================================  ==============  ==============  =============
+
+   The kept sizes give at least 4.65 ns at every point of the row (ff_hot, -40 C, both modes), above the 4.5 ns aimed at on the schematic so that the extracted wiring has room, with the order of the edges kept by at least 2.03 ns and no phase error. The plan's upper bound of 8 ns and its lag window of 2 to 4 ns are missed at the outer points: the non-overlap reaches 12.09 ns at ss_cold, 85 C, and the lag runs from 1.71 to 4.41 ns. Both come from one cause: the delays are set by weak devices charging a MIM unit, and their current follows the process, the supply and the temperature, so the non-overlap spreads by a factor of 2.6 (4.65 to 12.09 ns) between the fast-cold and the slow-hot point. No sizing holds a 2:1 window at both ends, and the lower bound is the one that a row locks. Three attempts are recorded above; a delay that tracks less (for example a current-starved stage fed from the bias cell) is left for the drawing of the phase generator, and both misses stand in ``signoff/pending``. The kept sizes cost edge speed: the slowest edge at ss_cold, 85 C is now 2.69 ns against the plan's 2 ns (1.92 ns before), because the gates that the weaker tail ramps drive see a slower input. That miss also stands in ``signoff/pending``; no attempt on it was made, and a regenerating stage after each tail ramp is the cure to try when the block is drawn. The figures of the kept sizes are from the same 18 points rerun on commit 303f154 (``--out build/r25/pg``): non-overlap 4.650 to 12.094 ns, lag 1.709 to 4.408 ns, order margin at least 2.028 ns, chopper margin at least 3.452 ns, reset release 1.888 to 3.488 ns, no phase or chopper error, and at tt, 27 C a non-overlap of 7.46 to 7.87 ns and a lag of 2.68 to 2.94 ns in both modes. @@R25 crossings@@
+
+Wire loads of the undrawn blocks (R26)
+   Integrator two's schematic carried 20 fF on its summing nodes and outputs and 2 fF on its folding, tail and CMFB nodes, and the comparator and bias 2 fF, where integrator one's extraction measured 177 to 209 fF on the summing nodes, 259 to 295 fF on the outputs, about 100 fF on the folding nodes and CMFB and 125 fF on the tail. Each undrawn block now carries wire loads taken from integrator one's extracted values for like nodes, scaled where the block is smaller, with the reason beside each in the schematic (commit 47ac03e). Before (commit e74f334) and after, at tt:
+
+   ==========================================  ====================  ====================
+   Figure at tt (both modes, -40 to 85 C)      Before (e74f334)      After
+   ==========================================  ====================  ====================
+   int2_loop pm_dm_deg                         90.4 to 92.5          88.5 to 89.9
+   int2_loop unity_dm_mhz                      8.25 to 17.8          6.01 to 13.0
+   int2_loop pm_cm_deg                         86.6 to 88.4          84.9 to 85.6
+   int2_loop unity_cm_mhz                      15.2 to 28.0          10.2 to 19.0
+   int2_loop dc_error_mv                       2.26 to 2.39          2.27 to 2.39
+   comparator resolve_ns (limit 50)            2.38                  6.68
+   comparator kickback_mv (one side)           6.38 to 6.57          5.06 to 5.57
+   comparator dout_edge_ns                     0.75                  0.85
+   bias legs (uA), saturation margin           unchanged: 5.028 to 5.029 and 9.989 to 9.992, 461 and 340 mV
+   model dr_db, mode 0 and mode 1              95.79 and 95.31       95.24 and 94.79
+   model sndr_peak_db, mode 0 and mode 1       89.94 and 89.47       90.52 and 89.69
+   model recovery_cycles, mode 0 and mode 1    0 and 0               5 and 10
+   ==========================================  ====================  ====================
+
+   The int2_loop, comparator and bias figures are from ``signoff sim signoff/modulator.toml int2_loop --corner tt`` and ``signoff sim benches/crossings.toml comparator --corner tt`` (and ``bias``), run in a worktree of commit e74f334 and on commit 303f154; the model's from ``signoff sim signoff/modulator.toml model --corner tt`` on commit e74f334 and on commit fe0aeab. The model's after-figures therefore also hold the keepers of R22, the reset precharge of integrator one (R24) and the phase generator of R25, and not integrator two's reset precharge, which came after. The loads cost integrator two about 2 to 3 degrees of phase margin and a quarter to a third of its unity-gain frequencies, about what drawing integrator one cost it, and every margin stays above 84 degrees against 55. The comparator decides in 6.7 ns instead of 2.4 ns, within its 50 ns. Of the model's parameters at tt, mode 0, the settling errors fell (settle1 from 8.8e-6 to 2.8e-6, settle2 from 7.2e-5 to 2.0e-5) and integrator two's slew rate fell to less than half (slew2 from 358 to 155 V/us), and the comparator's hysteresis turned from -99 to +68 uV; those trip points are artefacts of the comparator ramp's 83 uV step, which the next revision replaces by a bisection. The dynamic range moved by about -0.5 dB and stays at least 4.8 dB above its 90 dB; the recovery from the 0.9 FS overload now takes 5 and 10 cycles where it took none.
+
+Offset drift and what the chopper buys (R27)
+   @@R27@@
+
+A fresh machine (R28)
+   ``make test`` installed nothing, so on a machine without pytest it failed with "No module named pytest"; only ``.ci/run`` installed numpy and pytest. ``make test`` now installs each module that the tests import when it is missing, as ``.ci/run`` does. In a clean clone of commit 303f154, on this machine without pytest and with an empty HOME (``HOME=$(mktemp -d) make test``), it printed "installing pytest with pip" and passed: 86 Tcl tests and 41 pytest tests, in 20 s.
+
+CI wall time within 45 minutes
+   @@CI@@

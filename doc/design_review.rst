@@ -168,3 +168,53 @@ The work orders that follow the first cut were read against the plan, the locked
      - medium
      - The layout is a file target of plain ``make``.
      - the faults on ``int1_settle_fast`` and on LVS
+
+Review of the built modulator
+-----------------------------
+
+The built modulator of commit 8186f4e was read against the specification: circuits, benches, layout, model, logic and datasheet. The faults below are those on the circuit side that no row sees. Their repairs, attempts and figures are in the design notes, under Repairs after the review of the built modulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The series nodes of the DAC gates' stacks in both integrators float while the device next to the rail is off, and are kicked 0.74 V below AVSS, with abs(Vds) up to 4.32 V at ff_hot; integrator two's nodes were never probed.
+     - high
+     - A keeper of 0.5 um on each series node ties it to the opposite rail whenever the rail device is off. The stress probes print the largest excursion past a rail for each block, so every node of integrator two is probed.
+     - ``make soa`` (the modulator deck at ff_hot in both modes, with ``rail_excess_xint1_v``, ``rail_excess_xint2_v`` and ``vds_all_max``), and every modulator run of CI
+   * - R23
+     - The kit cards' safe-operating-area limits (3.0 V, and 1.6 V for the junctions) are never checked, because the cards set SWSOA to 0, and the stress probes see an off device only through the rail excess.
+     - medium
+     - ``make soa`` counts the cards' warnings by kind, card and block at ff_hot, 3.6 V, in both modes; every bench prints the off-state abs(Vgd), abs(Vgb) and abs(Vds) beside the on-state figures; the datasheet states the rating, the card levels and the junction limits exceeded.
+     - ``make soa`` (not in CI); the stress-probe tests in ``tests/stress.test``
+   * - R24
+     - While the supply and bias ramp, integrator one's folding node swings to 2.3 V, and the overload deck stopped there at ss_cold in mode 1; -0.9 FS was never run.
+     - medium
+     - Both integrators hold their CMFB node on its reference and their outputs on VCM in reset. The overload bench runs either sign and prints both states' extremes and the cycles to a normal bit pattern.
+     - ``make overload`` (8 runs: tt and ss_cold, both modes, +0.9 and -0.9 FS; not in CI); the ``startup`` row; the overload bench's tests
+   * - R25
+     - At ff, -40 C and 3.6 V the non-overlap is 3.59 ns, under the 4 ns of the locked row that the drawn phase generator will carry.
+     - high
+     - The non-overlap ramps' tail devices are weaker (MT1N 0.4/0.8 um, MT2P 0.93/0.7 um): at least 4.65 ns at every point of that row. The plan's 8 ns upper bound and 2 to 4 ns lag window stay missed at the outer points, in ``signoff/pending`` with their cause and three attempts.
+     - ``signoff sim signoff/modulator.toml phase_generator`` at tt, ss_cold and ff_hot, -40, 27 and 85 C, both modes; ``make crossings``
+   * - R26
+     - The undrawn blocks carry wire loads about ten times smaller than integrator one's extraction measured for like nodes.
+     - medium
+     - Integrator two, the comparator and the bias take their wire loads from integrator one's extracted values for like nodes, each with its reason beside it.
+     - ``int2_loop``, the comparator bench and the model bench at tt, before and after (design notes)
+   * - R27
+     - The datasheet says that the offset does not drift with temperature; no run measured drift.
+     - medium
+     - ``make drift`` runs int1_offset with 12 mismatch samples at -40, 27 and 85 C in both modes, and 6 samples with CHOP low, and prints each sample's drift and the statistics; the datasheet gives the measured figures.
+     - ``make drift`` (not in CI); ``tests/drift.test``
+   * - R28
+     - ``make test`` fails with "No module named pytest" on a fresh machine, so the README's set-up does not set up.
+     - low
+     - ``make test`` installs numpy and pytest when they are missing.
+     - a clean clone with an empty HOME and without pytest: ``make test`` (design notes, A fresh machine)

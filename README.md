@@ -55,7 +55,7 @@ The stretch rows gate nothing. The model's noise is an estimate from .noise and 
 | MODE, RST, CHOP | input | AVDD | doubled bias, reset (high), chopper enable (high) |
 | DOUT, DCLK | output | VDDL | bit stream (1 for a positive decision), valid at the rising edge of DCLK |
 
-Hold RST high while the supply comes up and for at least 8 clock cycles after. While reset is asserted the chopper is held in its straight state (A), both integrators' feedback capacitors are shorted, D is held low and the comparator stays precharged. Reset asserts as soon as RST rises; its end is taken from RST in a window of 2 to 4 ns just after each falling CLK edge (the end of p1), so it ends before p2 starts and the chopper always starts in the same state. CHOP low freezes the chopper in its straight state, for test only.
+Hold RST high while the supply comes up and for at least 8 clock cycles after. While reset is asserted the chopper is held in its straight state (A), both integrators' feedback capacitors are shorted, their outputs are held at VCM and their common-mode feedback nodes at their references, D is held low and the comparator stays precharged. Reset asserts as soon as RST rises; its end is taken from RST in a window of 2 to 4 ns just after each falling CLK edge (the end of p1), so it ends before p2 starts and the chopper always starts in the same state. CHOP low freezes the chopper in its straight state, for test only.
 
 ## Use
 
