@@ -1,9 +1,10 @@
 Integrator one offset, drift over 128 cycles with the input shorted and the reference held off
 * This bench alone loosens the step control further than the configuration's options: its 36 runs hold most
-* of the sign-off's time. At tt, mode 0, sample 1: reltol 5e-4 with trtol 14 took 37,876 accepted points
-* (274 a cycle), 156,067 iterations and 350 s for 15.853 uV; trtol 28 took 31,093 points, 127,550 iterations
-* and 235 s for 15.716 uV (see the design notes, Simulator options compared, and CI wall time)
-.option reltol=5e-4 trtol=28
+* of the sign-off's time, and at tt reltol 5e-4 with trtol 14 moved its offsets by -2.2 to +1.0 uV against
+* reltol 1e-4 with trtol 7 at 0.45 of the time (see the design notes, Simulator options compared).
+* trtol 28 took 0.67 of the time of trtol 14 but stopped 20 of 72 runs of make drift with "timestep too small",
+* 17 of them at -40 C, so the bench keeps trtol 14.
+.option reltol=5e-4 trtol=14
 .param vdd=3.3 mode=0 chop=1
 .param per={1/(1.024e6*(1+mode))}
 .param ramp=1u

@@ -107,7 +107,7 @@ Operating conditions
 
 The corners of every run are tt at 3.3 V and 27 C, ss with wcs resistors, capacitors and bipolars at 3.0 V and -40 C (ss_cold), and ff with bcs at 3.6 V and 85 C (ff_hot), with VDDL at 1.2, 1.08 and 1.32 V. Benches with temperature points run each corner also at -40, 27 and 85 C. The sources feed the pins through the impedances that the application gives: 2.5 kOhm a side for the bridge, 100 Ohm for VREFP, VREFN and VCM, 10 MOhm across the IBIAS source, and 200 Ohm with 2 ns edges for CLK, MODE, RST and CHOP.
 
-Overstress at 3.6 V. The process rates the sg13_hv devices for 3.3 V. Every device that sees the full supply has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), but at AVDD = 3.6 V it still sees up to 9 % more than that rating. The benches print the largest abs(Vgs) and abs(Vds) of any device while it conducts: 3.50 V and 4.02 V at tt and 3.3 V, 3.82 V and 4.32 V at ff_hot and 3.6 V (modulator bench, integrator one extracted). The largest Vds is on integrator one's DAC gate, whose series node between its NAND transistors falls about 0.74 V below AVSS when the gate switches. Treat the 3.6 V corner as the limit of the supply, not as a rating.
+Overstress at 3.6 V. What was read: the header of the kit's hv MOS cards (``sg13g2_moshv_parm.lib``) gives a maximum drain-source voltage of 3.3 V, and the cards' safe-operating-area levels are 3.0 V for Vgs, Vgd, Vgb and Vds and 1.6 V for the drain-body and source-body junctions (VDB_MAX, VSB_MAX), checked only when a deck sets SWSOA. The kit files read here give no reason for the 3.0 V level beside the 3.3 V of the header, and none is assumed. The supply's maximum, 3.6 V, is 0.3 V over the 3.3 V rating and 0.6 V over the cards' 3.0 V level. Every device that sees the full supply has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). At ff_hot and 3.6 V (``make soa``, the modulator deck's first 90 cycles, both modes) the largest figures of any accepted time point are abs(Vgs), abs(Vgd) and abs(Vgb) 3.945 V and abs(Vds) 3.783 V, and every node stays within 0.346 V of the rails, so a junction sees at most about 3.95 V of reverse bias: the 1.6 V junction levels are exceeded by up to about 2.35 V, by most devices in normal operation (Vdb warned on 232 of the 346 hv devices), and the 3.0 V levels by up to 0.95 V. At 3.3 V and tt the modulator bench's figures are in the table below. The largest excursions past a rail are on lines between blocks: D 0.35 V below AVSS and P1 0.18 V above AVDD at ff_hot. Treat the 3.6 V corner as the limit of the supply, not as a rating; the design notes (Repairs after the review of the built modulator) give the warning counts by kind and device class.
 
 Electrical characteristics
 --------------------------
@@ -256,7 +256,7 @@ What is an estimate. ngspice has no periodic noise analysis, and its devices mak
 Output spectrum and SNDR
 ------------------------
 
-The spectra below are the model's bit streams at tt with a -6 dBFS tone, 65,536 bits after 1,024 dropped, with a Hann window. The band edge is fs/512 (2 kHz in mode 0, 4 kHz in mode 1). The sweep gives the SNDR of the same tone from -60 dBFS to 0.85 FS, where the loop is still stable. Above about 0.85 FS the second integrator's state grows, and at 0.9 FS DC the model's states stay within their swing and recover within a few cycles of the input's return (second state at most 1.52 V at 0.9 FS DC against a measured swing of about 3 V, back within 5 % of the -6 dBFS tone's own extremes after at most 11 cycles, at ss_cold in mode 0).
+The spectra below are the model's bit streams at tt with a -6 dBFS tone, 65,536 bits after 1,024 dropped, with a Hann window. The band edge is fs/512 (2 kHz in mode 0, 4 kHz in mode 1). The sweep gives the SNDR of the same tone from -60 dBFS to 0.85 FS, where the loop is still stable. Above about 0.85 FS the second integrator's state grows. The model was run at +0.9 FS DC only: there its states stay within its clip levels and recover within a few cycles of the input's return (second state at most 1.52 V against clip levels of about 3 V, back within 5 % of the -6 dBFS tone's own extremes after at most 11 cycles, at ss_cold in mode 0). The model's clip levels are the states' measured extremes, not the OTAs' linear range, and its overload at -0.9 FS is not run yet. The transistors (``make overload`` on commit 2ea02b9: tt and ss_cold, both modes, 128 bits of overload from reset, then 0 V) are not symmetric: at +0.9 FS the bit mean is +0.891 and the second state (differential) stays between -0.25 and +1.44 V, each side of integrator two between 0.77 and 2.22 V; at -0.9 FS the mean is -0.875 and the second state reaches -2.45 V, each side between 0.27 and 2.74 V, so integrator two's outputs leave their linear range. In all eight runs the bit pattern was normal again from the first cycle after the input returned to 0 V.
 
 .. image:: spectrum_mode0.png
    :alt: Output spectrum, mode 0

@@ -992,15 +992,57 @@ Repairs after the review of the built modulator
 A review of the built modulator found faults that no row of the specification sees. This section keeps each repair with its cause, its attempts and the run that shows it; ``doc/design_review.rst`` names the same runs. Where a figure below is from a commit before the last one, the commit is named, and the changes since are listed beside it.
 
 Series nodes of the DAC gates (R22)
-   Each DAC switch of both integrators is driven by a two-input gate of P2D (or P2DB) and D (or DB), and the series node of its stack floated whenever the device next to the rail was off: NAND_POS_MID and NAND_NEG_MID in integrator one (NMOS stacks), NOR_POS_MID and NOR_NEG_MID (PMOS stacks), and NX1 to NX4 in integrator two. A floating node took the turning-off device's channel charge and was kicked past the rail: 0.729 to 0.741 V below AVSS in all six modulator runs of the clean-clone CI run of commit a587ec2, with abs(Vds) up to 4.32 V at ff_hot, 3.6 V. Swapping the order of the stack (D at the rail, P2D on the output) was tried first, in trial copies of the modulator deck whose corner and commit were not kept, so their figures are not given here beyond this: the NAND node still went about 0.3 to 0.5 V below AVSS with the order swapped or not, because whichever device is at the rail, the node floats while that device is off. A keeper cures it at the cause: a device of 0.5 um width on the input next to the rail ties the series node to the opposite rail whenever that input turns the rail device off (a PMOS from AVDD gated by D on each NAND node, an NMOS to AVSS gated by P2DB on each NOR node; MPK1, MNK2, MPK3 and MNK4 in integrator two), so the node is always driven. The stack order is as before. The stress probes of every bench now print the largest excursion past a rail for each block (``rail_excess_xint1_v``, ``rail_excess_xint2_v`` and the others), so NX1 to NX4 are probed with every other node of integrator two. @@R22 figures@@
+   Each DAC switch of both integrators is driven by a two-input gate of P2D (or P2DB) and D (or DB), and the series node of its stack floated whenever the device next to the rail was off: NAND_POS_MID and NAND_NEG_MID in integrator one (NMOS stacks), NOR_POS_MID and NOR_NEG_MID (PMOS stacks), and NX1 to NX4 in integrator two. A floating node took the turning-off device's channel charge and was kicked past the rail: 0.729 to 0.741 V below AVSS in all six modulator runs of the clean-clone CI run of commit a587ec2, with abs(Vds) up to 4.32 V at ff_hot, 3.6 V.
+
+   Attempt 1, the order of the stack swapped (D at the rail, P2D on the output), in trial copies of the modulator deck whose corner and commit were not kept, so only this is given of them: the NAND node still went about 0.3 to 0.5 V below AVSS, swapped or not, because whichever device is at the rail, the node floats while that device is off.
+
+   Attempt 2 (commits 2464a8a and 47ac03e): a keeper of 0.5 um on each series node that tied it to the opposite rail whenever the rail device was off, a PMOS to AVDD on each NAND node and an NMOS to AVSS on each NOR node. Nothing went below AVSS any more, but ``make overload`` on commit 303f154 printed ``rail_excess_xint1_v`` of 0.590 to 0.619 V in all eight runs, on NAND_NEG_MID, now above AVDD. A plain ngspice copy of the tt, +0.9 FS, mode 0 deck showed it at 13.236 us: with DB low the keeper held the node at AVDD, and as P2D rose the node went to 3.92 V while the keeper carried up to 67 uA back into AVDD. The channel currents of the two stack devices stayed below 1e-13 A, so the charge came in through capacitance, most likely the upper device's gate charge as P2D rose; that path was not separated further.
+
+   Attempt 3, kept (commit 76e1509): each keeper is a follower that holds its node a threshold inside the rails while the rail device is off, an NMOS from AVDD gated by the rail device's complementary input on each NAND node (MLA5, MLC5; MNK1, MNK3 in integrator two), and a PMOS to AVSS gated by P2D on each NOR node (MLB5, MLD5; MPK2, MPK4). A NAND node then sits a threshold or more below AVDD, and when P2D rises the upper device conducts it toward the output, which stays high, so a kick has room before it reaches AVDD. The same plain copy with only the keepers changed in its netlist gave at most 0.093 V past a rail on the NAND nodes (NAND_POS_MID between -0.093 and 2.78 V after reset) and 0.119 V on the NOR nodes, and with the new layout's extraction integrator one's farthest node was NEG_REFN, the NOR output, at 0.202 V. The stress probes of every bench print the largest excursion past a rail for each block (``rail_excess_xint1_v``, ``rail_excess_xint2_v`` and the others), so NX1 to NX4 are probed with every other node of integrator two.
+
+   On the modulator deck at ff_hot, 3.6 V, in both modes (``make soa`` on commit a94a2b0, the circuit of commit 76e1509, whose deck runs the first 90 cycles with the power-up and both input signs), ``rail_excess_xint1_v`` and ``rail_excess_xint2_v`` are 0.345 V (mode 0) and 0.346 V (mode 1), both on D, which the comparator drives into both integrators' DAC gates; D went 0.336 V below AVSS at tt before this repair too (``make overload`` on commit 303f154), so the keepers did not cause it. The largest abs(Vds) is 3.767 V while conducting (integrator one's MLD3, with the NOR output NEG_REFN 0.167 V above AVDD) and 3.783 V in any state (the phase generator's MD1N, with P1 0.183 V above AVDD). So the integrators' own series nodes are repaired, but the aims of this repair are missed at ff_hot in two places: D is 0.345 V past a rail against 0.3 V, and abs(Vds) reaches 3.78 V against the supply plus 0.1 V (3.7 V). Both come from the lines between blocks rather than from a stack inside an integrator: D is held low by two 2 um NMOS devices of the comparator's output latch while the DAC gates' devices on it switch, and P1 and the NOR outputs overshoot AVDD by their drivers' edges. Both stand in ``signoff/pending``; no attempt on them was made in this revision.
 
 Safe-operating-area warnings of the kit's cards (R23)
-   The kit's hv MOS cards (``sg13g2_moshv_parm.lib``, read on this machine) state "Maximum drain-source voltage: 3.3" in their header, and each card sets VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V, with SWSOA = 0 in ``sg13g2_moshv_mod.lib``, so ngspice warns only when a deck sets SWSOA to 1. Those files give no reason for the 3.0 V level against the 3.3 V of the header, and none is guessed here. ``make soa`` runs the modulator deck at ff_hot, 3.6 V, in both modes with ``.param SWSOA=1`` and counts the warnings by kind, card and block as ngspice prints them (``scripts/soa_count.awk``); its first run stopped on a warning line cut in two, because ngspice's buffered stdout and its stderr shared one pipe, and the bench now counts stdout alone. @@R23 figures@@
+   The kit's hv MOS cards (``sg13g2_moshv_parm.lib``, read on this machine) state "Maximum drain-source voltage: 3.3" in their header, and each card sets VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V, with SWSOA = 0 in ``sg13g2_moshv_mod.lib``, so ngspice warns only when a deck sets SWSOA to 1. Those files give no reason for the 3.0 V level against the 3.3 V of the header, and none is guessed here. ``make soa`` runs the modulator deck at ff_hot, 3.6 V, in both modes with ``.param SWSOA=1`` and counts the warnings by kind, card and block as ngspice prints them (``scripts/soa_count.awk``); Its first run stopped on a warning line cut in two, because ngspice's buffered stdout and its stderr shared one pipe, and the bench now counts stdout alone. The second ran the whole deck of 280 cycles in both modes at once and was ended by the machine's out-of-memory killer after 24 minutes, with 194 million warnings printed in mode 0 and 12.2 GB held by that ngspice alone: ngspice keeps about 60 bytes for every warning it prints (1.6 million warnings of a one-transistor deck raised its resident size from 33 to 131 MB). The deck is therefore cut to 90 cycles, the power-up, reset, 33 bits at +0.5 V, the flip and 45 bits at -0.5 V, which ran in 12 minutes a mode beside other runs.
+
+   ``make soa`` on commit a94a2b0 (the circuit of commit 76e1509), ff_hot, 3.6 V, 85 C, counted these warnings over the modulator's 182 hv NMOS and 164 hv PMOS devices (mode 0; mode 1 within 10 % of each count and with the same devices):
+
+   ======  ==============  ============  ===========  ==============  ============  ===========
+   Kind    hv NMOS         devices       largest (V)  hv PMOS         devices       largest (V)
+   ======  ==============  ============  ===========  ==============  ============  ===========
+   Vgs     5,749,387       78            4.90         5,255,648       71            4.91
+   Vgd     8,950,124       82            4.92         7,921,455       72            5.97
+   Vgb     8,962,574       130           3.79         8,641,628       115           4.91
+   Vds     3,689,707       62            4.85         2,979,345       61            7.89
+   Vdb     7,519,211       103           3.97         14,618,293      129           5.47
+   Vsb     2,732,854       62            3.75         10,867,061      86            4.29
+   ======  ==============  ============  ===========  ==============  ============  ===========
+
+   The levels are 3.0 V for Vgs, Vgd, Vgb and Vds and 1.6 V for Vdb and Vsb. The bench's two load inverters on DOUT and DCLK (sg13g2_inv_1, lv devices whose cards set 1.6 V for every kind) add 502 to 610 warnings of each kind. The totals are 87.9 million warnings in mode 0 and 81.6 million in mode 1. ngspice checks the levels at every evaluation of a device, Newton iterations and rejected steps included, so the counts are evaluations and not time, and the largest values are trial voltages: no accepted time point puts 7.89 V across a device on a 3.6 V supply, nor 5.8 V across the 1.32 V load inverter. The figures of the accepted points are the stress probes' of the same run: the largest abs(Vgs), abs(Vgd) and abs(Vgb) 3.945 V (integrator one's MLA2, a NAND pull-up whose gate is D, with D 0.345 V below AVSS), abs(Vds) 3.767 V while conducting (integrator one's MLD3) and 3.783 V in any state (the phase generator's MD1N, with P1 0.183 V above AVDD). Every node stays within 0.346 V of the rails, so no junction sees more than about 3.95 V of reverse bias.
+
+   What the counts say: at 3.6 V a gate driven from rail to rail sees 3.6 V, over the cards' 3.0 V level, and Vgs warned on 149 of the 346 devices; a drain or source more than 1.6 V from its body exceeds VDB_MAX or VSB_MAX, and Vdb warned on 232 devices. The 1.6 V junction level is exceeded by up to about 2.35 V (3.95 V against 1.6 V), and the 3.0 V levels by up to 0.95 V, at accepted points. The circuit stays within the header's 3.3 V maximum drain-source voltage only at supplies up to about 3.1 V (3.3 V less the 0.18 V overshoot of the lines); at 3.6 V the largest abs(Vds) of an accepted point is 3.78 V.
 
    Every bench's stress probes now print, beside the largest abs(Vgs), abs(Vgd) and abs(Vds) of a conducting device (``vgs_max``, ``vgd_max``, ``vds_max``), the largest abs(Vgd), abs(Vgb) and abs(Vds) of any device in any state (``vgd_all_max``, ``vgb_all_max``, ``vds_all_max``), so an off device across a pumped node is seen directly.
 
 Power-up of the integrators (R24)
-   While the supply and bias ramped, integrator one's folding node FOLDA swung to 2.3 V and back, because its CMFB sinks were still off when the tail current arrived, and the overload deck stopped there at ss_cold in mode 1 (0.915 us, ``make overload`` on commit 0d04bb4). Integrator one now holds CMFB on CMREF in reset through an NMOS of the Cr switches' size, and its outputs on VCM through a transmission gate, so the sinks conduct as soon as the bias comes up and Cc holds its operating charge when reset ends (commit 2464a8a). The same overload runs on commit fe0aeab then ended at tt in all four cases and at ss_cold in three; the fourth, -0.9 FS in mode 1, stopped with "timestep too small" 0.985 us into the supply ramp ("trouble with node vrefp"). That stop was not reproduced in a plain ngspice copy of its deck, but the copy showed integrator two doing what integrator one had done: its folding node FP rose to 2.02 V at 0.949 us while FN stayed at 0.32 V, with the input pair unbalanced (VGP 1.16 V, VGN 1.28 V) and the outputs ending the ramp at 1.43 V against VCM at 1.5 V. Integrator two now has the same reset precharge (MCRS, MOPN, MOPP, MONN, MONP; commit 2ea02b9), and the same copy with the new netlist kept FP and FN within 0.30 V of each other and below 0.32 V through the ramp, with the outputs at 1.499 V when it ended. A plain ngspice copy of a run deck must drop the deck's own ``.param`` line of defaults (``vdd=3.3 ... mode=0``): in plain ngspice the later definition wins, so the copy otherwise runs at 3.3 V in mode 0 whatever the corner lines above it say, as the first copy of this stop did. @@R24 figures@@
+   While the supply and bias ramped, integrator one's folding node FOLDA swung to 2.3 V and back, because its CMFB sinks were still off when the tail current arrived, and the overload deck stopped there at ss_cold in mode 1 (0.915 us, ``make overload`` on commit 0d04bb4). Integrator one now holds CMFB on CMREF in reset through an NMOS of the Cr switches' size, and its outputs on VCM through a transmission gate, so the sinks conduct as soon as the bias comes up and Cc holds its operating charge when reset ends (commit 2464a8a). The same overload runs on commit fe0aeab then ended at tt in all four cases and at ss_cold in three; the fourth, -0.9 FS in mode 1, stopped with "timestep too small" 0.985 us into the supply ramp ("trouble with node vrefp"). That stop was not reproduced in a plain ngspice copy of its deck, but the copy showed integrator two doing what integrator one had done: its folding node FP rose to 2.02 V at 0.949 us while FN stayed at 0.32 V, with the input pair unbalanced (VGP 1.16 V, VGN 1.28 V) and the outputs ending the ramp at 1.43 V against VCM at 1.5 V. Integrator two now has the same reset precharge (MCRS, MOPN, MOPP, MONN, MONP; commit 2ea02b9), and the same copy with the new netlist kept FP and FN within 0.30 V of each other and below 0.32 V through the ramp, with the outputs at 1.499 V when it ended. A plain ngspice copy of a run deck must drop the deck's own ``.param`` line of defaults (``vdd=3.3 ... mode=0``): in plain ngspice the later definition wins, so the copy otherwise runs at 3.3 V in mode 0 whatever the corner lines above it say, as the first copy of this stop did.
+
+   ``make overload JOBS=6`` on commit 2ea02b9 then ran all eight cases to their end (tt and ss_cold, both modes, +0.9 and -0.9 FS), each 128 bits of overload from reset and then 0 V:
+
+   ==========================  ==========  ==================  ==================  ==================  =========
+   Case                        Bit mean    v1 (V)              v2 (V)              v2 each side (V)    Recovery
+   ==========================  ==========  ==================  ==================  ==================  =========
+   tt, +0.9 FS, mode 0         +0.891      -0.671 to 0.825     -0.251 to 1.439     0.767 to 2.222      0 cycles
+   tt, +0.9 FS, mode 1         +0.891      -0.563 to 0.822     -0.238 to 1.427     0.767 to 2.209      0 cycles
+   tt, -0.9 FS, mode 0         -0.875      -0.950 to 0.691     -2.446 to 0.350     0.274 to 2.739      0 cycles
+   tt, -0.9 FS, mode 1         -0.875      -0.949 to 0.577     -2.430 to 0.337     0.282 to 2.731      0 cycles
+   ss_cold, +0.9 FS, mode 0    +0.891      -0.650 to 0.822     -0.251 to 1.421     0.773 to 2.217      0 cycles
+   ss_cold, +0.9 FS, mode 1    +0.891      -0.525 to 0.819     -0.227 to 1.421     0.767 to 2.210      0 cycles
+   ss_cold, -0.9 FS, mode 0    -0.875      -0.947 to 0.673     -2.439 to 0.346     0.277 to 2.736      0 cycles
+   ss_cold, -0.9 FS, mode 1    -0.875      -0.946 to 0.540     -2.426 to 0.329     0.277 to 2.729      0 cycles
+   ==========================  ==========  ==================  ==================  ==================  =========
+
+   v1 and v2 are the differential states, the sides integrator two's single outputs, and the recovery the cycles from the overload's end to a normal bit pattern. The two signs differ: at -0.9 FS the bit mean is 0.025 further from ideal, the second state swings to -2.45 V and integrator two's outputs reach 0.27 and 2.74 V, beyond the 0.8 to 2.2 V over which its gain holds, where at +0.9 FS it stays within 1.44 V and 0.77 to 2.22 V. The start-up row is judged in CI (see CI wall time within 45 minutes below).
 
 Phase generator's windows (R25)
    At ff, -40 C and 3.6 V (ff_hot at -40 C, a point of the locked row that the drawn phase generator will carry) the non-overlap was 3.59 ns, under the row's 4 ns. Both non-overlap ramps were made weaker in the direction that sets the tail, MT1N (NMOS) and MT2P (PMOS). Each attempt ran ``signoff sim signoff/modulator.toml phase_generator --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at mode=0,1 -j 8`` (18 points):
