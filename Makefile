@@ -117,7 +117,7 @@ soa: all
 	signoff sim $(CROSSINGS) soa --corner ff_hot --at mode=0,1 -j 2 --out build/soa/runs 2>&1 | tee build/soa/soa.log
 
 # Offset drift of integrator one: int1_offset at tt in both modes, 12 mismatch samples at -40, 27 and 85 C
-# (72 runs), then 6 samples with CHOP held low at 27 C, mode 0; not in CI
+# (72 runs), then 6 samples with CHOP held low at 27 C, mode 0 (about an hour on 8 cores); not in CI
 drift: all
 	@mkdir -p build/drift
 	signoff sim $(CONFIG) int1_offset --corner tt --samples 12 --at temp=-40,27,85 --at mode=0,1 -j 8 --out build/drift/chopped > build/drift/chopped.log 2>&1 || { tail -5 build/drift/chopped.log; exit 1; }

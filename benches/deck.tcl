@@ -1,5 +1,15 @@
 # Run deck of the modulator from its plain deck
 
+# Fail unless signoff has set each of these variables
+proc require_env {names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
 # Take a cell from the kit's standard cells
 proc kit_cell {name} {
     global env

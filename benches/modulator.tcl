@@ -3,11 +3,7 @@
 source [file join [file dirname [info script]] modelsim.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_MODE} {
-    if {![info exists env($name)]} {
-        error "$name is not set"
-    }
-}
+require_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_MODE}
 set folder $env(SIGNOFF_DIR)
 set root $modelsim::root
 set fs [expr {1.024e6 * (1 + $env(SIGNOFF_MODE))}]

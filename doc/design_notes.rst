@@ -1057,7 +1057,25 @@ Phase generator's windows (R25)
    0.4/0.8, 0.93/0.7 (kept, a64fe5f)     4.65            12.09           7.46 to 7.87
    ====================================  ==============  ==============  =============
 
-   The kept sizes give at least 4.65 ns at every point of the row (ff_hot, -40 C, both modes), above the 4.5 ns aimed at on the schematic so that the extracted wiring has room, with the order of the edges kept by at least 2.03 ns and no phase error. The plan's upper bound of 8 ns and its lag window of 2 to 4 ns are missed at the outer points: the non-overlap reaches 12.09 ns at ss_cold, 85 C, and the lag runs from 1.71 to 4.41 ns. Both come from one cause: the delays are set by weak devices charging a MIM unit, and their current follows the process, the supply and the temperature, so the non-overlap spreads by a factor of 2.6 (4.65 to 12.09 ns) between the fast-cold and the slow-hot point. No sizing holds a 2:1 window at both ends, and the lower bound is the one that a row locks. Three attempts are recorded above; a delay that tracks less (for example a current-starved stage fed from the bias cell) is left for the drawing of the phase generator, and both misses stand in ``signoff/pending``. The kept sizes cost edge speed: the slowest edge at ss_cold, 85 C is now 2.69 ns against the plan's 2 ns (1.92 ns before), because the gates that the weaker tail ramps drive see a slower input. That miss also stands in ``signoff/pending``; no attempt on it was made, and a regenerating stage after each tail ramp is the cure to try when the block is drawn. The figures of the kept sizes are from the same 18 points rerun on commit 303f154 (``--out build/r25/pg``): non-overlap 4.650 to 12.094 ns, lag 1.709 to 4.408 ns, order margin at least 2.028 ns, chopper margin at least 3.452 ns, reset release 1.888 to 3.488 ns, no phase or chopper error, and at tt, 27 C a non-overlap of 7.46 to 7.87 ns and a lag of 2.68 to 2.94 ns in both modes. @@R25 crossings@@
+   The kept sizes give at least 4.65 ns at every point of the row (ff_hot, -40 C, both modes), above the 4.5 ns aimed at on the schematic so that the extracted wiring has room, with the order of the edges kept by at least 2.03 ns and no phase error. The plan's upper bound of 8 ns and its lag window of 2 to 4 ns are missed at the outer points: the non-overlap reaches 12.09 ns at ss_cold, 85 C, and the lag runs from 1.71 to 4.41 ns. Both come from one cause: the delays are set by weak devices charging a MIM unit, and their current follows the process, the supply and the temperature, so the non-overlap spreads by a factor of 2.6 (4.65 to 12.09 ns) between the fast-cold and the slow-hot point. No sizing holds a 2:1 window at both ends, and the lower bound is the one that a row locks. Three attempts are recorded above; a delay that tracks less (for example a current-starved stage fed from the bias cell) is left for the drawing of the phase generator, and both misses stand in ``signoff/pending``. The kept sizes cost edge speed: the slowest edge at ss_cold, 85 C is now 2.69 ns against the plan's 2 ns (1.92 ns before), because the gates that the weaker tail ramps drive see a slower input. That miss also stands in ``signoff/pending``; no attempt on it was made, and a regenerating stage after each tail ramp is the cure to try when the block is drawn. The figures of the kept sizes are from the same 18 points rerun on commit 303f154 (``--out build/r25/pg``): non-overlap 4.650 to 12.094 ns, lag 1.709 to 4.408 ns, order margin at least 2.028 ns, chopper margin at least 3.452 ns, reset release 1.888 to 3.488 ns, no phase or chopper error, and at tt, 27 C a non-overlap of 7.46 to 7.87 ns and a lag of 2.68 to 2.94 ns in both modes.
+
+   ``make crossings JOBS=2`` on commit 0e151a3 (beside ``make drift``) then ran every block bench at the crossings. Each figure is the worse of the two modes; the integrator and comparator rows of ``benches/crossings.toml`` were met at every crossing, and the phase generator's window rows were missed where the table shows:
+
+   ============ ============== ============ ============ ============ ============== ============= ==============
+   Corner       Non-overlap    Lag (ns)     Order        Slowest      Comparator     int1_step     int2_loop
+                (ns)                        margin (ns)  edge (ns)    decision (ns)  settle (ns),  pm_dm, pm_cm
+                                                                                     mode 0 and 1  (deg)
+   ============ ============== ============ ============ ============ ============== ============= ==============
+   Budget       4 to 8         2 to 4       0            2            50             400 and 200   55
+   tt           7.46 to 7.87   2.68 to 2.94 3.42         1.89         6.68                         (see R26)
+   ss_hot       11.78 to 12.09 4.17 to 4.41 5.60         2.69         9.16           183.0, 125.2  89.9, 85.7
+   ff_cold      4.65 to 5.02   1.71 to 1.94 2.03         1.28         4.66           115.1, 68.3   87.8, 84.5
+   ff_hot_low   7.92 to 8.20   2.77 to 3.04 3.59         2.06         7.04           141.5, 90.9   88.5, 84.8
+   ff_wcs       7.40 to 7.87   2.67 to 3.03 3.46         2.16         6.95           157.8, 97.5   88.6, 84.8
+   ss_bcs       7.53 to 7.76   2.68 to 2.86 3.37         1.61         6.31           128.0, 82.1   89.2, 85.2
+   ============ ============== ============ ============ ============ ============== ============= ==============
+
+   No phase or chopper error and no wrong comparator decision occurred at any crossing; the comparator's kickback was 4.25 to 6.43 mV (one side, limit 10 mV) and its DOUT edge 0.59 to 1.18 ns. int1_loop kept at least 89.8 degrees (differential) and 91.7 degrees (common mode). The bias legs were 5.008 to 5.047 uA and 9.942 to 10.032 uA, with saturation margins of at least 348 mV in mode 0 and 113 mV in mode 1 (ss_hot). Besides ss_hot and ff_cold, the non-overlap's upper bound is missed at ff_hot_low (8.20 ns) and the edge budget at ff_hot_low (2.06 ns) and ff_wcs (2.16 ns).
 
 Wire loads of the undrawn blocks (R26)
    Integrator two's schematic carried 20 fF on its summing nodes and outputs and 2 fF on its folding, tail and CMFB nodes, and the comparator and bias 2 fF, where integrator one's extraction measured 177 to 209 fF on the summing nodes, 259 to 295 fF on the outputs, about 100 fF on the folding nodes and CMFB and 125 fF on the tail. Each undrawn block now carries wire loads taken from integrator one's extracted values for like nodes, scaled where the block is smaller, with the reason beside each in the schematic (commit 47ac03e). Before (commit e74f334) and after, at tt:
@@ -1087,5 +1105,12 @@ Offset drift and what the chopper buys (R27)
 A fresh machine (R28)
    ``make test`` installed nothing, so on a machine without pytest it failed with "No module named pytest"; only ``.ci/run`` installed numpy and pytest. ``make test`` now installs each module that the tests import when it is missing, as ``.ci/run`` does. In a clean clone of commit 303f154, on this machine without pytest and with an empty HOME (``HOME=$(mktemp -d) make test``), it printed "installing pytest with pip" and passed: 86 Tcl tests and 41 pytest tests, in 20 s.
 
-CI wall time within 45 minutes
-   @@CI@@
+CI wall time
+   The clean-clone CI run of commit 3e2c2f9 took 59 minutes (3,524 s); its rows' runs added up to 20,987 s, of which int1_offset held 9,759 s (36 runs), the modulator 6,982 s (6), start-up 1,823 s (12) and the model 1,364 s (6), and its three faults took 706 s after the rows. Three levers were taken in this revision and one was tried and dropped:
+
+   - The modulator bench's quick set of block simulations repeated the 34-cycle weights transient and the comparator ramp that the model bench runs at the same corner. ``benches/blocks.tcl`` now keys the block parameters by everything that sets them (the netlists, the corner's header with the run folder's path removed, the supply, mode and temperature, and the scripts that simulate and measure), stores the model bench's full set under ``build/blocks/KEY/``, and the modulator bench's quick set takes them from there when the key matches, printing where it took them from; otherwise it simulates as before. The full set always simulates, so the model's own figures never come from a stored run. In the run of commit 3e2c2f9 the quick set took about 2.5 minutes of each modulator run, about 900 s in all.
+   - ``make check`` starts the integrator1 configuration on one core beside the modulator's instead of after it (about 1.5 minutes on two cores when it ran after it).
+   - ``make test`` installs what the tests import, so ``.ci/run`` calls nothing twice.
+   - Tried and dropped: the offset bench at trtol 28 instead of 14. On copies of the run deck at tt, mode 0, sample 1, timed with ``rusage all`` on the loaded machine, it took 235 s instead of 350 s (31,093 accepted points instead of 37,876, 127,550 iterations instead of 156,067) for 15.716 uV instead of 15.853 uV; a maximum step of 40 ns instead of 10 ns at trtol 14 took 254 s (29,124 points, 138,683 iterations) for 15.804 uV, and with trtol 28 as well it stopped with "timestep too small" 0.204 us into the supply ramp. But ``make drift`` on commit 303f154 with trtol 28 lost 20 of its 72 runs to "timestep too small" in normal operation on node IBIAS, 17 of them at -40 C (6 of 12 in mode 0, 11 of 12 in mode 1); a plain ngspice copy of one of them (mode 1, -40 C, sample 1) stopped at the same 15.914 us with trtol 28 and ran past 45 us with trtol 14. ss_cold, a CI corner, is at -40 C, so the bench keeps trtol 14. The 72 runs of that batch took 17,760 s together on 8 cores beside other runs (35 to 476 s each, the short ones stopped).
+
+   The comparator's ramp (54 cycles, about 50 s a model run) is left for its bisection in the next revision, and the offset bench stays the largest sum. The estimate before the run, from the run of commit 3e2c2f9 less the quick sets: 20,100 s of rows over 8 cores (2,513 s), plus the faults (706 s) and the tests (about 60 s), about 55 minutes. @@CI@@

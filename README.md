@@ -70,8 +70,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic
 | `make test` | installs numpy and pytest with pip when they are missing, then runs `tclsh tests/all.tcl` and `python3 -m pytest -v tests`, and fails if either fails |
 | `make crossings` | runs the comparator, bias, int1_step, int1_loop, int2_loop and phase generator benches of `benches/crossings.toml` at the crossings of the ranges (`JOBS=4`: 9 minutes on commit a587ec2, beside the overload run), with logs in `build/crossings/`; not part of CI |
 | `make overload` | runs the whole modulator at +0.9 and -0.9 FS DC in both modes at tt and ss_cold (8 runs, `JOBS=4`), 128 bits of overload from reset and then 0 V, and prints both states' extremes and the cycles to a normal bit pattern, with its log in `build/crossings/`; not part of CI |
-| `make soa` | runs the modulator deck at ff_hot in both modes with the safe-operating-area warnings of the kit's MOS cards switched on, and counts them by kind, card and block (about 40 minutes on 2 cores), with its log in `build/soa/`; not part of CI |
-| `make drift` | runs int1_offset at tt in both modes with 12 mismatch samples at -40, 27 and 85 C, and 6 samples with CHOP low at 27 C, and prints each sample's drift and the statistics into `build/drift/drift.txt` (about 40 minutes on 8 cores); not part of CI |
+| `make soa` | runs the modulator deck's first 90 cycles (power-up, reset and both input signs) at ff_hot in both modes with the safe-operating-area warnings of the kit's MOS cards switched on, and counts them by kind, card and block (about 12 minutes on 2 cores), with its log in `build/soa/`; not part of CI |
+| `make drift` | runs int1_offset at tt in both modes with 12 mismatch samples at -40, 27 and 85 C, and 6 samples with CHOP low at 27 C, and prints each sample's drift and the statistics into `build/drift/drift.txt` (about an hour on 8 cores); not part of CI |
 | `make decimator` | runs the decimator's self-checking testbench in Icarus and Verilator and its reset test in Icarus (about 10 s) |
 | `make flow` | takes the decimator from RTL to a routed block through the kit's stock OpenROAD flow (about 2 minutes on 2 cores), with its work in `build/decimator_flow` |
 | `make plots` | draws the datasheet's plots into `doc/` (`spectrum_mode0.png`, `spectrum_mode1.png`, `sndr_sweep.png`, `int1_step.png`) from the model bench's bit streams and sweeps at tt and the int1_step record at tt, mode 1, 27 C, all left by `make check` in `build/signoff/modulator/spec/`; it installs matplotlib with pip when it is missing, and it is not part of CI |
