@@ -1,7 +1,7 @@
 alphachop second-order delta-sigma modulator
 ============================================
 
-alphachop is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for a resistive pressure bridge, with a sinc3 decimator, in IHP SG13G2. The first integrator's OTA is chopped at half the sampling rate, so its offset and flicker noise leave the signal band and its offset does not drift with temperature. You select 1.024 MHz sampling with normal bias (MODE low) or 2.048 MHz with doubled bias (MODE high). At an oversampling ratio of 256 the decimator gives 25-bit words at 4 or 8 kS/s.
+alphachop is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for a resistive pressure bridge, with a sinc3 decimator, in IHP SG13G2. The first integrator's OTA is chopped at half the sampling rate, so its offset and flicker noise leave the signal band, and what remains drifts by tens of nV/C (see Offset and drift). You select 1.024 MHz sampling with normal bias (MODE low) or 2.048 MHz with doubled bias (MODE high). At an oversampling ratio of 256 the decimator gives 25-bit words at 4 or 8 kS/s.
 
 The analog part runs on sg13_hv devices and cap_cmim capacitors from a 3.0 to 3.6 V supply. Its output, DOUT and DCLK, is on a 1.08 to 1.32 V logic supply and drives the decimator, which is synthesised from ``rtl/decimator.sv`` on sg13g2_stdcell.
 
@@ -250,6 +250,8 @@ Electrical characteristics
      - extracted, modulator bench (max at ff_hot, 3.6 V)
 
 The limits of the specification are: dynamic range at least 90 dB in both modes (model, extracted parameters), 128-bit mean within 0.04 of +/-0.5 and model agreement within 0.03, settling within 200 ns (mode 1) and 400 ns (mode 0), phase margin at least 55 degrees, offset within 250 uV (stretch 50 uV), power at most 1.0 mW (mode 0) and 1.9 mW (mode 1) at tt and 3.3 V, start-up within 16 cycles, and a peak SNDR of 86 dB as a stretch row. Every row meets its limit except the offset stretch row, which four of the 36 mismatch samples miss (the worst is +64.1 uV at ff_hot in mode 1). Stretch rows gate nothing.
+
+Offset and drift. ``make drift`` on commit 0e151a3 ran the offset bench at tt with 12 mismatch samples at -40, 27 and 85 C in each mode (extracted integrator one). The drift, each sample's least-squares slope over temperature, was -92.6 nV/C on average in mode 0 (standard deviation 54.3, worst -151.2 nV/C) and -21.6 nV/C in mode 1 (standard deviation 41.5, worst -78.0 nV/C); over -40 to 85 C the worst sample moved by 19 uV. The offset at 27 C was +16.2 uV on average in mode 0 (standard deviation 20.5, worst +62.7 uV) and +13.2 uV in mode 1 (standard deviation 20.7, worst +59.7 uV), a systematic part beside the random one. With CHOP low, the same bench gave offsets from -2,243 to +2,072 uV over 6 samples (standard deviation 1,569 uV, tt, 27 C, mode 0): chopping reduces the spread by a factor of about 76. Process and supply were held at tt and 3.3 V in these runs.
 
 What is an estimate. ngspice has no periodic noise analysis, and its devices make no noise in a transient. The model's noise is therefore an estimate: kT/C of the sampling capacitors in both phases, plus each OTA's input-referred density from .noise with the switches in the integration phase, taken at fs/2 for the chopped integrator one and sampled over pi/2 times its loop crossing. Flicker noise of integrator one is taken as moved out of band by the chopper, and integrator two's as shaped by the first integrator. The dynamic range and SNDR figures rest on that estimate. The offset comes from six fixed-seed mismatch samples a corner and mode, not from a statistical population.
 

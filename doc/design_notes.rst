@@ -1100,7 +1100,20 @@ Wire loads of the undrawn blocks (R26)
    The int2_loop, comparator and bias figures are from ``signoff sim signoff/modulator.toml int2_loop --corner tt`` and ``signoff sim benches/crossings.toml comparator --corner tt`` (and ``bias``), run in a worktree of commit e74f334 and on commit 303f154; the model's from ``signoff sim signoff/modulator.toml model --corner tt`` on commit e74f334 and on commit fe0aeab. The model's after-figures therefore also hold the keepers of R22, the reset precharge of integrator one (R24) and the phase generator of R25, and not integrator two's reset precharge, which came after. The loads cost integrator two about 2 to 3 degrees of phase margin and a quarter to a third of its unity-gain frequencies, about what drawing integrator one cost it, and every margin stays above 84 degrees against 55. The comparator decides in 6.7 ns instead of 2.4 ns, within its 50 ns. Of the model's parameters at tt, mode 0, the settling errors fell (settle1 from 8.8e-6 to 2.8e-6, settle2 from 7.2e-5 to 2.0e-5) and integrator two's slew rate fell to less than half (slew2 from 358 to 155 V/us), and the comparator's hysteresis turned from -99 to +68 uV; those trip points are artefacts of the comparator ramp's 83 uV step, which the next revision replaces by a bisection. The dynamic range moved by about -0.5 dB and stays at least 4.8 dB above its 90 dB; the recovery from the 0.9 FS overload now takes 5 and 10 cycles where it took none.
 
 Offset drift and what the chopper buys (R27)
-   @@R27@@
+   ``make drift`` on commit 0e151a3 (the circuit of commit 76e1509, the offset bench at trtol 14) ran int1_offset at tt in both modes with 12 mismatch samples at -40, 27 and 85 C, process and supply fixed (72 runs, 20,599 s together on 8 cores, 216 to 402 s each, none stopped), and then 6 samples at 27 C, mode 0, with CHOP held low. ``scripts/drift.tcl`` takes each sample's drift as the least-squares slope over the three temperatures:
+
+   =====================================  =====================  =====================
+   Figure, 12 samples                     Mode 0                 Mode 1
+   =====================================  =====================  =====================
+   Drift, mean                            -92.6 nV/C             -21.6 nV/C
+   Drift, standard deviation              54.3 nV/C              41.5 nV/C
+   Drift, worst sample                    -151.2 nV/C            -78.0 nV/C
+   Offset at 27 C, mean                   +16.16 uV              +13.15 uV
+   Offset at 27 C, standard deviation     20.53 uV               20.74 uV
+   Offset at 27 C, worst sample           +62.74 uV              +59.74 uV
+   =====================================  =====================  =====================
+
+   Over -40 to 85 C the worst sample moves by 19 uV (mode 0, sample 4: +39.52 to +20.66 uV), against the row's 250 uV. With CHOP low the six offsets at 27 C, mode 0, were +2,072, +677, -1,204, -1,138, -2,243 and -1,105 uV (mean -490 uV, standard deviation 1,569 uV), so the chopper reduces the spread of the offset by a factor of about 76 (1,569 against 20.5 uV) at this corner. The systematic part, a mean of +13 to +16 uV at 27 C beside a spread of 21 uV, is of the size that the layout review attributes to the one-sided coupling of the chopper clocks onto CMFB (6.44 fF from CHB against 0.38 fF from CHA); this run is the before of the drawing that cures it. The drift is not zero, so the datasheet no longer says that the offset does not drift. The review's earlier run (mode 0, 12 samples, before the repairs of this revision) gave -61 nV/C on average (standard deviation 57, worst -164) and +24 uV at 27 C (standard deviation 27, worst +79); the bench and circuit differ from this run, so the two are not compared further.
 
 A fresh machine (R28)
    ``make test`` installed nothing, so on a machine without pytest it failed with "No module named pytest"; only ``.ci/run`` installed numpy and pytest. ``make test`` now installs each module that the tests import when it is missing, as ``.ci/run`` does. In a clean clone of commit 303f154, on this machine without pytest and with an empty HOME (``HOME=$(mktemp -d) make test``), it printed "installing pytest with pip" and passed: 86 Tcl tests and 41 pytest tests, in 20 s.
@@ -1113,4 +1126,4 @@ CI wall time
    - ``make test`` installs what the tests import, so ``.ci/run`` calls nothing twice.
    - Tried and dropped: the offset bench at trtol 28 instead of 14. On copies of the run deck at tt, mode 0, sample 1, timed with ``rusage all`` on the loaded machine, it took 235 s instead of 350 s (31,093 accepted points instead of 37,876, 127,550 iterations instead of 156,067) for 15.716 uV instead of 15.853 uV; a maximum step of 40 ns instead of 10 ns at trtol 14 took 254 s (29,124 points, 138,683 iterations) for 15.804 uV, and with trtol 28 as well it stopped with "timestep too small" 0.204 us into the supply ramp. But ``make drift`` on commit 303f154 with trtol 28 lost 20 of its 72 runs to "timestep too small" in normal operation on node IBIAS, 17 of them at -40 C (6 of 12 in mode 0, 11 of 12 in mode 1); a plain ngspice copy of one of them (mode 1, -40 C, sample 1) stopped at the same 15.914 us with trtol 28 and ran past 45 us with trtol 14. ss_cold, a CI corner, is at -40 C, so the bench keeps trtol 14. The 72 runs of that batch took 17,760 s together on 8 cores beside other runs (35 to 476 s each, the short ones stopped).
 
-   The comparator's ramp (54 cycles, about 50 s a model run) is left for its bisection in the next revision, and the offset bench stays the largest sum. The estimate before the run, from the run of commit 3e2c2f9 less the quick sets: 20,100 s of rows over 8 cores (2,513 s), plus the faults (706 s) and the tests (about 60 s), about 55 minutes. @@CI@@
+   The comparator's ramp (54 cycles, about 50 s a model run) is left for its bisection in the next revision, and the offset bench stays the largest sum. The estimate before the run, from the run of commit 3e2c2f9 less the quick sets: 20,100 s of rows over 8 cores (2,513 s), plus the faults (706 s) and the tests (about 60 s), about 55 minutes, over the 45 minutes aimed at.
