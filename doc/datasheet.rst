@@ -12,7 +12,7 @@ The analog part runs on sg13_hv devices and cap_cmim capacitors from a 3.0 to 3.
               ^   chopped OTA           Cs2b/Ci2 = 1/4                            |
               +-------------------------- D (DAC of both integrators) <----------+
 
-Every figure below names its source: the real-number model with parameters from block simulations (model), the transistors with integrator one's extracted layout (extracted), or the transistors from the schematics (schematic). Unless a row says otherwise, the figures come from one run, ``.ci/run`` on a clean clone of commit 3e2c2f9, which ran every bench at the three corners of the table below in both modes. The minimum and maximum are over those corners, modes and, where a row names them, temperatures; the typical value is tt, 3.3 V, 27 C.
+Every figure below names its source: the real-number model with parameters from block simulations (model), the transistors with integrator one's extracted layout (extracted), or the transistors from the schematics (schematic). Unless a row says otherwise, the figures come from one run, ``.ci/run`` on a clean clone of commit 16e2127, which ran every bench at the three corners of the table below in both modes. The minimum and maximum are over those corners, modes and, where a row names them, temperatures; the typical value is tt, 3.3 V, 27 C.
 
 Pins
 ----
@@ -123,26 +123,26 @@ Electrical characteristics
      - Unit
      - Source and condition
    * - Dynamic range, mode 0
-     - 94.4
-     - 95.8
-     - 96.4
+     - 94.6
+     - 95.5
+     - 96.6
      - dB
      - model, -60 dBFS tone, band 2 kHz
    * - Dynamic range, mode 1
-     - 94.3
-     - 95.3
-     - 95.3
+     - 93.9
+     - 95.1
+     - 96.1
      - dB
      - model, band 4 kHz
    * - Peak SNDR, mode 0
-     - 89.1
-     - 89.9
-     - 91.1
+     - 89.5
+     - 90.3
+     - 90.4
      - dB
      - model, -60 dBFS to 0.85 FS
    * - Peak SNDR, mode 1
-     - 89.0
-     - 89.5
+     - 88.7
+     - 90.0
      - 90.0
      - dB
      - model
@@ -171,85 +171,85 @@ Electrical characteristics
      - 
      - model and extracted, same corner
    * - AVDD power, mode 0
-     - 0.477
-     - 0.477
-     - 0.477
+     - 0.485
+     - 0.485
+     - 0.485
      - mW
      - extracted, tt, 3.3 V only
    * - AVDD power, mode 1
-     - 0.914
-     - 0.914
-     - 0.914
+     - 0.930
+     - 0.930
+     - 0.930
      - mW
      - extracted, tt, 3.3 V only
    * - Integrator one settling to 0.1 %, mode 0
-     - 114.5
-     - 141.0
-     - 181.9
+     - 115.1
+     - 142.1
+     - 183.0
      - ns
      - extracted, 0.5 V step, -40 to 85 C
    * - Integrator one settling to 0.1 %, mode 1
-     - 67.3
-     - 87.7
-     - 124.0
+     - 68.3
+     - 88.7
+     - 125.3
      - ns
      - extracted, -40 to 85 C
    * - Integrator one phase margin, differential
-     - 89.7
-     - 94.5
-     - 98.9
+     - 89.8
+     - 94.3
+     - 98.6
      - deg
      - extracted, worse chopper state
    * - Integrator one phase margin, common mode
-     - 91.8
-     - 95.5
-     - 106.2
+     - 91.7
+     - 95.2
+     - 105.8
      - deg
      - extracted
    * - Integrator two phase margin, differential
-     - 89.5
-     - 90.7
-     - 94.7
+     - 87.8
+     - 88.7
+     - 91.6
      - deg
      - schematic
    * - Integrator two phase margin, common mode
-     - 85.8
-     - 87.1
-     - 90.7
+     - 84.5
+     - 84.9
+     - 86.7
      - deg
      - schematic
    * - Integrator one input offset, chopper on
-     - -20.9
+     - -23.0
      - 
-     - 64.1
+     - 71.8
      - uV
      - extracted, 6 mismatch samples a corner and mode
    * - Chopper break after the last p2 switch
-     - 1.64
-     - 2.68
-     - 4.28
+     - 2.91
+     - 4.77
+     - 7.61
      - ns
      - extracted
    * - Start-up from 0 V, reset held
-     - 5
+     - 1
      - 
-     - 6
+     - 1
      - cycles
      - extracted, -40 and 85 C
    * - Largest abs(Vgs) while conducting
      -
-     - 3.50
-     - 3.82
+     - 3.64
+     - 3.95
      - V
      - extracted, modulator bench (max at ff_hot, 3.6 V)
    * - Largest abs(Vds) while conducting
      -
-     - 4.02
-     - 4.32
+     - 3.46
+     - 3.77
      - V
      - extracted, modulator bench (max at ff_hot, 3.6 V)
 
-The limits of the specification are: dynamic range at least 90 dB in both modes (model, extracted parameters), 128-bit mean within 0.04 of +/-0.5 and model agreement within 0.03, settling within 200 ns (mode 1) and 400 ns (mode 0), phase margin at least 55 degrees, offset within 250 uV (stretch 50 uV), power at most 1.0 mW (mode 0) and 1.9 mW (mode 1) at tt and 3.3 V, start-up within 16 cycles, and a peak SNDR of 86 dB as a stretch row. Every row meets its limit except the offset stretch row, which four of the 36 mismatch samples miss (the worst is +64.1 uV at ff_hot in mode 1). Stretch rows gate nothing.
+The limits of the specification are: dynamic range at least 90 dB in both modes (model, extracted parameters), 128-bit mean within 0.04 of +/-0.5 and model agreement within 0.03, settling within 200 ns (mode 1) and 400 ns (mode 0), phase margin at least 55 degrees, offset within 250 uV (stretch 50 uV), power at most 1.0 mW (mode 0) and 1.9 mW (mode 1) at tt and 3.3 V, start-up within 16 cycles, and a peak SNDR of 86 dB as a stretch row. Every row meets its limit except the offset stretch row, which five of the 36 mismatch samples miss (the worst is +71.8 uV at ff_hot in mode 1). Stretch rows gate nothing.
 
 Offset and drift. ``make drift`` on commit 0e151a3 ran the offset bench at tt with 12 mismatch samples at -40, 27 and 85 C in each mode (extracted integrator one). The drift, each sample's least-squares slope over temperature, was -92.6 nV/C on average in mode 0 (standard deviation 54.3, worst -151.2 nV/C) and -21.6 nV/C in mode 1 (standard deviation 41.5, worst -78.0 nV/C); over -40 to 85 C the worst sample moved by 19 uV. The offset at 27 C was +16.2 uV on average in mode 0 (standard deviation 20.5, worst +62.7 uV) and +13.2 uV in mode 1 (standard deviation 20.7, worst +59.7 uV), a systematic part beside the random one. With CHOP low, the same bench gave offsets from -2,243 to +2,072 uV over 6 samples (standard deviation 1,569 uV, tt, 27 C, mode 0): chopping reduces the spread by a factor of about 76. Process and supply were held at tt and 3.3 V in these runs.
 
@@ -258,7 +258,7 @@ What is an estimate. ngspice has no periodic noise analysis, and its devices mak
 Output spectrum and SNDR
 ------------------------
 
-The spectra below are the model's bit streams at tt with a -6 dBFS tone, 65,536 bits after 1,024 dropped, with a Hann window. The band edge is fs/512 (2 kHz in mode 0, 4 kHz in mode 1). The sweep gives the SNDR of the same tone from -60 dBFS to 0.85 FS, where the loop is still stable. Above about 0.85 FS the second integrator's state grows. The model was run at +0.9 FS DC only: there its states stay within its clip levels and recover within a few cycles of the input's return (second state at most 1.52 V against clip levels of about 3 V, back within 5 % of the -6 dBFS tone's own extremes after at most 11 cycles, at ss_cold in mode 0). The model's clip levels are the states' measured extremes, not the OTAs' linear range, and its overload at -0.9 FS is not run yet. The transistors (``make overload`` on commit 2ea02b9: tt and ss_cold, both modes, 128 bits of overload from reset, then 0 V) are not symmetric: at +0.9 FS the bit mean is +0.891 and the second state (differential) stays between -0.25 and +1.44 V, each side of integrator two between 0.77 and 2.22 V; at -0.9 FS the mean is -0.875 and the second state reaches -2.45 V, each side between 0.27 and 2.74 V, so integrator two's outputs leave their linear range. In all eight runs the bit pattern was normal again from the first cycle after the input returned to 0 V.
+The spectra below are the model's bit streams at tt with a -6 dBFS tone, 65,536 bits after 1,024 dropped, with a Hann window. The band edge is fs/512 (2 kHz in mode 0, 4 kHz in mode 1). The sweep gives the SNDR of the same tone from -60 dBFS to 0.85 FS, where the loop is still stable. Above about 0.85 FS the second integrator's state grows. The model was run at +0.9 FS DC only: there its states stay within its clip levels and recover within a few cycles of the input's return (second state at most 1.38 V against clip levels of about 3 V, back within 5 % of the -6 dBFS tone's own extremes after at most 9 cycles, at tt in mode 1). The model's clip levels are the states' measured extremes, not the OTAs' linear range, and its overload at -0.9 FS is not run yet. The transistors (``make overload`` on commit 2ea02b9: tt and ss_cold, both modes, 128 bits of overload from reset, then 0 V) are not symmetric: at +0.9 FS the bit mean is +0.891 and the second state (differential) stays between -0.25 and +1.44 V, each side of integrator two between 0.77 and 2.22 V; at -0.9 FS the mean is -0.875 and the second state reaches -2.45 V, each side between 0.27 and 2.74 V, so integrator two's outputs leave their linear range. In all eight runs the bit pattern was normal again from the first cycle after the input returned to 0 V.
 
 .. image:: spectrum_mode0.png
    :alt: Output spectrum, mode 0
@@ -324,4 +324,4 @@ The word that appears with a strobe covers the bits up to three dclk edges befor
 Sign-off
 --------
 
-``signoff run signoff/modulator.toml`` and ``signoff run signoff/integrator1.toml`` judge these figures against the locked limits. Only SIGNOFF PASS is signed off. The run named above ended with SIGNOFF PASS for both configurations, in 59 minutes on 8 cores. The datasheet, the README and the plots were written after that run and change no source.
+``signoff run signoff/modulator.toml`` and ``signoff run signoff/integrator1.toml`` judge these figures against the locked limits. Only SIGNOFF PASS is signed off. The run named above ended with SIGNOFF PASS for both configurations, in 54 minutes on 8 cores. The datasheet, the README and the plots (``make plots`` on that run's folders) were written after that run and change no source.

@@ -1000,7 +1000,7 @@ Series nodes of the DAC gates (R22)
 
    Attempt 3, kept (commit 76e1509): each keeper is a follower that holds its node a threshold inside the rails while the rail device is off, an NMOS from AVDD gated by the rail device's complementary input on each NAND node (MLA5, MLC5; MNK1, MNK3 in integrator two), and a PMOS to AVSS gated by P2D on each NOR node (MLB5, MLD5; MPK2, MPK4). A NAND node then sits a threshold or more below AVDD, and when P2D rises the upper device conducts it toward the output, which stays high, so a kick has room before it reaches AVDD. The same plain copy with only the keepers changed in its netlist gave at most 0.093 V past a rail on the NAND nodes (NAND_POS_MID between -0.093 and 2.78 V after reset) and 0.119 V on the NOR nodes, and with the new layout's extraction integrator one's farthest node was NEG_REFN, the NOR output, at 0.202 V. The stress probes of every bench print the largest excursion past a rail for each block (``rail_excess_xint1_v``, ``rail_excess_xint2_v`` and the others), so NX1 to NX4 are probed with every other node of integrator two.
 
-   On the modulator deck at ff_hot, 3.6 V, in both modes (``make soa`` on commit a94a2b0, the circuit of commit 76e1509, whose deck runs the first 90 cycles with the power-up and both input signs), ``rail_excess_xint1_v`` and ``rail_excess_xint2_v`` are 0.345 V (mode 0) and 0.346 V (mode 1), both on D, which the comparator drives into both integrators' DAC gates; D went 0.336 V below AVSS at tt before this repair too (``make overload`` on commit 303f154), so the keepers did not cause it. The largest abs(Vds) is 3.767 V while conducting (integrator one's MLD3, with the NOR output NEG_REFN 0.167 V above AVDD) and 3.783 V in any state (the phase generator's MD1N, with P1 0.183 V above AVDD). So the integrators' own series nodes are repaired, but the aims of this repair are missed at ff_hot in two places: D is 0.345 V past a rail against 0.3 V, and abs(Vds) reaches 3.78 V against the supply plus 0.1 V (3.7 V). Both come from the lines between blocks rather than from a stack inside an integrator: D is held low by two 2 um NMOS devices of the comparator's output latch while the DAC gates' devices on it switch, and P1 and the NOR outputs overshoot AVDD by their drivers' edges. Both stand in ``signoff/pending``; no attempt on them was made in this revision.
+   On the modulator deck at ff_hot, 3.6 V, in both modes (``make soa`` on commit a94a2b0, the circuit of commit 76e1509, whose deck runs the first 90 cycles with the power-up and both input signs), ``rail_excess_xint1_v`` and ``rail_excess_xint2_v`` are 0.345 V (mode 0) and 0.346 V (mode 1), both on D, which the comparator drives into both integrators' DAC gates; D went 0.336 V below AVSS at tt before this repair too (``make overload`` on commit 303f154), so the keepers did not cause it. The largest abs(Vds) is 3.767 V while conducting (integrator one's MLD3, with the NOR output NEG_REFN 0.167 V above AVDD) and 3.783 V in any state (the phase generator's MD1N, with P1 0.183 V above AVDD). So the integrators' own series nodes are repaired, but the aims of this repair are missed at ff_hot in two places: D is 0.345 V past a rail against 0.3 V, and abs(Vds) reaches 3.78 V against the supply plus 0.1 V (3.7 V). Both come from the lines between blocks rather than from a stack inside an integrator: D is held low by two 2 um NMOS devices of the comparator's output latch while the DAC gates' devices on it switch, and P1 and the NOR outputs overshoot AVDD by their drivers' edges. Both stand in ``signoff/pending``; no attempt on them was made in this revision. The whole modulator bench of the clean-clone CI run of commit 16e2127 gave the same figures at ff_hot (D 0.345 and 0.346 V past AVSS, abs(Vds) 3.767 V conducting and 3.783 V in any state), and at tt 0.340 V on D with abs(Vgs) 3.640 V and abs(Vds) 3.462 V, where the run of commit 3e2c2f9 had 3.50 V and 4.02 V at tt and 3.82 V and 4.32 V at ff_hot.
 
 Safe-operating-area warnings of the kit's cards (R23)
    The kit's hv MOS cards (``sg13g2_moshv_parm.lib``, read on this machine) state "Maximum drain-source voltage: 3.3" in their header, and each card sets VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V, with SWSOA = 0 in ``sg13g2_moshv_mod.lib``, so ngspice warns only when a deck sets SWSOA to 1. Those files give no reason for the 3.0 V level against the 3.3 V of the header, and none is guessed here. ``make soa`` runs the modulator deck at ff_hot, 3.6 V, in both modes with ``.param SWSOA=1`` and counts the warnings by kind, card and block as ngspice prints them (``scripts/soa_count.awk``); Its first run stopped on a warning line cut in two, because ngspice's buffered stdout and its stderr shared one pipe, and the bench now counts stdout alone. The second ran the whole deck of 280 cycles in both modes at once and was ended by the machine's out-of-memory killer after 24 minutes, with 194 million warnings printed in mode 0 and 12.2 GB held by that ngspice alone: ngspice keeps about 60 bytes for every warning it prints (1.6 million warnings of a one-transistor deck raised its resident size from 33 to 131 MB). The deck is therefore cut to 90 cycles, the power-up, reset, 33 bits at +0.5 V, the flip and 45 bits at -0.5 V, which ran in 12 minutes a mode beside other runs.
@@ -1042,7 +1042,7 @@ Power-up of the integrators (R24)
    ss_cold, -0.9 FS, mode 1    -0.875      -0.946 to 0.540     -2.426 to 0.329     0.277 to 2.729      0 cycles
    ==========================  ==========  ==================  ==================  ==================  =========
 
-   v1 and v2 are the differential states, the sides integrator two's single outputs, and the recovery the cycles from the overload's end to a normal bit pattern. The two signs differ: at -0.9 FS the bit mean is 0.025 further from ideal, the second state swings to -2.45 V and integrator two's outputs reach 0.27 and 2.74 V, beyond the 0.8 to 2.2 V over which its gain holds, where at +0.9 FS it stays within 1.44 V and 0.77 to 2.22 V. The start-up row is judged in CI (see CI wall time within 45 minutes below).
+   v1 and v2 are the differential states, the sides integrator two's single outputs, and the recovery the cycles from the overload's end to a normal bit pattern. The two signs differ: at -0.9 FS the bit mean is 0.025 further from ideal, the second state swings to -2.45 V and integrator two's outputs reach 0.27 and 2.74 V, beyond the 0.8 to 2.2 V over which its gain holds, where at +0.9 FS it stays within 1.44 V and 0.77 to 2.22 V. These runs came before the keepers of the DAC gates became followers (R22, commit 76e1509); of the eight, only tt, +0.9 FS, mode 0 was run again on that circuit (``signoff sim benches/crossings.toml overload --corner tt --at level=0.9 --at mode=0``), and it ended with the same bit mean, v2 from -0.282 to 1.425 V, the sides from 0.775 to 2.215 V and a recovery of 0 cycles, with the farthest node past a rail D at 0.339 V where NAND_NEG_MID had been at 0.618 V. In the clean-clone CI run of commit 16e2127 the start-up row read 1 cycle in all twelve runs (5 or 6 cycles in the run of commit 3e2c2f9): with the outputs and the CMFB capacitors held at VCM in reset, both integrators leave reset at their operating point.
 
 Phase generator's windows (R25)
    At ff, -40 C and 3.6 V (ff_hot at -40 C, a point of the locked row that the drawn phase generator will carry) the non-overlap was 3.59 ns, under the row's 4 ns. Both non-overlap ramps were made weaker in the direction that sets the tail, MT1N (NMOS) and MT2P (PMOS). Each attempt ran ``signoff sim signoff/modulator.toml phase_generator --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at mode=0,1 -j 8`` (18 points):
@@ -1097,7 +1097,7 @@ Wire loads of the undrawn blocks (R26)
    model recovery_cycles, mode 0 and mode 1    0 and 0               5 and 10
    ==========================================  ====================  ====================
 
-   The int2_loop, comparator and bias figures are from ``signoff sim signoff/modulator.toml int2_loop --corner tt`` and ``signoff sim benches/crossings.toml comparator --corner tt`` (and ``bias``), run in a worktree of commit e74f334 and on commit 303f154; the model's from ``signoff sim signoff/modulator.toml model --corner tt`` on commit e74f334 and on commit fe0aeab. The model's after-figures therefore also hold the keepers of R22, the reset precharge of integrator one (R24) and the phase generator of R25, and not integrator two's reset precharge, which came after. The loads cost integrator two about 2 to 3 degrees of phase margin and a quarter to a third of its unity-gain frequencies, about what drawing integrator one cost it, and every margin stays above 84 degrees against 55. The comparator decides in 6.7 ns instead of 2.4 ns, within its 50 ns. Of the model's parameters at tt, mode 0, the settling errors fell (settle1 from 8.8e-6 to 2.8e-6, settle2 from 7.2e-5 to 2.0e-5) and integrator two's slew rate fell to less than half (slew2 from 358 to 155 V/us), and the comparator's hysteresis turned from -99 to +68 uV; those trip points are artefacts of the comparator ramp's 83 uV step, which the next revision replaces by a bisection. The dynamic range moved by about -0.5 dB and stays at least 4.8 dB above its 90 dB; the recovery from the 0.9 FS overload now takes 5 and 10 cycles where it took none.
+   The int2_loop, comparator and bias figures are from ``signoff sim signoff/modulator.toml int2_loop --corner tt`` and ``signoff sim benches/crossings.toml comparator --corner tt`` (and ``bias``), run in a worktree of commit e74f334 and on commit 303f154; the model's from ``signoff sim signoff/modulator.toml model --corner tt`` on commit e74f334 and on commit fe0aeab. The model's after-figures therefore also hold the keepers of R22, the reset precharge of integrator one (R24) and the phase generator of R25, and not integrator two's reset precharge, which came after. The loads cost integrator two about 2 to 3 degrees of phase margin and a quarter to a third of its unity-gain frequencies, about what drawing integrator one cost it, and every margin stays above 84 degrees against 55. The comparator decides in 6.7 ns instead of 2.4 ns, within its 50 ns. Of the model's parameters at tt, mode 0, the settling errors fell (settle1 from 8.8e-6 to 2.8e-6, settle2 from 7.2e-5 to 2.0e-5) and integrator two's slew rate fell to less than half (slew2 from 358 to 155 V/us), and the comparator's hysteresis turned from -99 to +68 uV; those trip points are artefacts of the comparator ramp's 83 uV step, which the next revision replaces by a bisection. The dynamic range moved by about -0.5 dB and stays at least 4.8 dB above its 90 dB; the recovery from the 0.9 FS overload now takes 5 and 10 cycles where it took none. On the final circuit (clean-clone CI run of commit 16e2127) the model's dynamic range at tt is 95.51 and 95.09 dB and its least 93.94 dB (ff_hot, mode 1), and int2_loop's least margins 87.8 and 84.5 degrees (ff_hot, -40 C, mode 0).
 
 Offset drift and what the chopper buys (R27)
    ``make drift`` on commit 0e151a3 (the circuit of commit 76e1509, the offset bench at trtol 14) ran int1_offset at tt in both modes with 12 mismatch samples at -40, 27 and 85 C, process and supply fixed (72 runs, 20,599 s together on 8 cores, 216 to 402 s each, none stopped), and then 6 samples at 27 C, mode 0, with CHOP held low. ``scripts/drift.tcl`` takes each sample's drift as the least-squares slope over the three temperatures:
@@ -1121,9 +1121,29 @@ A fresh machine (R28)
 CI wall time
    The clean-clone CI run of commit 3e2c2f9 took 59 minutes (3,524 s); its rows' runs added up to 20,987 s, of which int1_offset held 9,759 s (36 runs), the modulator 6,982 s (6), start-up 1,823 s (12) and the model 1,364 s (6), and its three faults took 706 s after the rows. Three levers were taken in this revision and one was tried and dropped:
 
-   - The modulator bench's quick set of block simulations repeated the 34-cycle weights transient and the comparator ramp that the model bench runs at the same corner. ``benches/blocks.tcl`` now keys the block parameters by everything that sets them (the netlists, the corner's header with the run folder's path removed, the supply, mode and temperature, and the scripts that simulate and measure), stores the model bench's full set under ``build/blocks/KEY/``, and the modulator bench's quick set takes them from there when the key matches, printing where it took them from; otherwise it simulates as before. The full set always simulates, so the model's own figures never come from a stored run. In the run of commit 3e2c2f9 the quick set took about 2.5 minutes of each modulator run, about 900 s in all.
+   - The modulator bench's quick set of block simulations repeated the 34-cycle weights transient and the comparator ramp that the model bench runs at the same corner. ``benches/blocks.tcl`` now keys the block parameters by everything that sets them (the netlists, the corner's header with the run folder's path removed, the supply, mode and temperature, and the scripts that simulate and measure), stores the model bench's full set under ``build/blocks/KEY/``, and the modulator bench's quick set takes them from there when the key matches, printing where it took them from; otherwise it simulates as before. The full set always simulates, so the model's own figures never come from a stored run. In the run of commit 3e2c2f9 the quick set took about 2.5 minutes of each modulator run, about 900 s in all. In the clean-clone run of this revision the lever took nothing: signoff started the modulator runs first and the model runs only after the offset and step runs, so all six modulator runs reached their quick sets about 20 minutes in, found no stored parameters and simulated them (each printed a fresh ``block parameter key``). The order in which signoff starts benches is its own, and this bench cannot wait for another.
    - ``make check`` starts the integrator1 configuration on one core beside the modulator's instead of after it (about 1.5 minutes on two cores when it ran after it).
    - ``make test`` installs what the tests import, so ``.ci/run`` calls nothing twice.
    - Tried and dropped: the offset bench at trtol 28 instead of 14. On copies of the run deck at tt, mode 0, sample 1, timed with ``rusage all`` on the loaded machine, it took 235 s instead of 350 s (31,093 accepted points instead of 37,876, 127,550 iterations instead of 156,067) for 15.716 uV instead of 15.853 uV; a maximum step of 40 ns instead of 10 ns at trtol 14 took 254 s (29,124 points, 138,683 iterations) for 15.804 uV, and with trtol 28 as well it stopped with "timestep too small" 0.204 us into the supply ramp. But ``make drift`` on commit 303f154 with trtol 28 lost 20 of its 72 runs to "timestep too small" in normal operation on node IBIAS, 17 of them at -40 C (6 of 12 in mode 0, 11 of 12 in mode 1); a plain ngspice copy of one of them (mode 1, -40 C, sample 1) stopped at the same 15.914 us with trtol 28 and ran past 45 us with trtol 14. ss_cold, a CI corner, is at -40 C, so the bench keeps trtol 14. The 72 runs of that batch took 17,760 s together on 8 cores beside other runs (35 to 476 s each, the short ones stopped).
 
    The comparator's ramp (54 cycles, about 50 s a model run) is left for its bisection in the next revision, and the offset bench stays the largest sum. The estimate before the run, from the run of commit 3e2c2f9 less the quick sets: 20,100 s of rows over 8 cores (2,513 s), plus the faults (706 s) and the tests (about 60 s), about 55 minutes, over the 45 minutes aimed at.
+
+   The clean-clone run of ``.ci/run`` on commit 16e2127 took 54 minutes (3,218 s) on this 8-core machine and passed: 86 Tcl and 41 pytest tests, the modulator's 23 rows in 2,622 s and its three faults in 579 s (SIGNOFF PASS), and the integrator1 configuration beside it (rows 250 s, faults 246 s, SIGNOFF PASS). Read from the run folders' file times:
+
+   ==================  ====  ===================  ===================
+   Bench               Runs  Seconds, 3e2c2f9     Seconds, 16e2127
+                             (sum)                (sum, range)
+   ==================  ====  ===================  ===================
+   int1_offset         36    9,759                8,789 (199-319)
+   modulator           6     6,982                7,784 (1,195-1,404)
+   startup             12    1,823                1,413 (103-133)
+   model               6     1,364                1,130 (176-201)
+   int1_step           18    673                  865 (34-65)
+   int1_loop           18    174                  214 (8-17)
+   decimator_flow      1     150                  136
+   int2_loop           18    51                   50 (2-4)
+   decimator_tb        1     11                   9
+   Sum                       20,987               20,390
+   ==================  ====  ===================  ===================
+
+   The sum is 2,549 s over 8 cores; with the faults (579 s) and the tests the estimate is 52 minutes against the 54 measured. The modulator's runs grew by about 130 s each with the new devices and wire loads and with their quick sets simulated, and the offset runs shrank by about 27 s each, for reasons not separated here (the circuit and the machine's load both changed). CI misses the 45 minutes aimed at by 9 minutes. On 4 cores the rows alone would take about 85 minutes (20,390 s over 4) and the whole run, with the faults, about 1.7 hours, close to the 120-minute limit. The levers left: a cheaper offset bench that keeps its window, samples, corners and modes (its 36 runs are 43 % of the sum, and the setting that saved a third of them stopped runs), a modulator bench that reads its block parameters from the model bench whatever the order of the runs (about 900 s), and the comparator's bisection in the model bench (about 50 s a run, twelve runs with the faults).

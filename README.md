@@ -13,33 +13,33 @@ alphachop is hard IP for a pressure-sensor chip in IHP SG13G2: a fully different
 
 The OTA of integrator one is chopped at its inputs and at its core outputs, so its offset and flicker noise move to fs/2, where the loop and the decimator remove them. A real-number SystemVerilog model of the loop takes its parameters from block simulations at each corner, and a sinc3 decimator by 256 on sg13g2_stdcell turns the bit stream into 25-bit words at 4 or 8 kS/s. The user's guide with the electrical table at both speeds is [doc/datasheet.rst](doc/datasheet.rst).
 
-Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 181.5 x 316.4 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
+Integrator one is drawn: `make` runs Magic on `layout/integrator1.tcl`, which places the kit's generated devices under the common-centroid array of Cs1 and Ci1 (below, 181.5 x 318.5 um), and `signoff/integrator1.toml` signs it off with DRC, LVS and its stability row on the extracted netlist. The design notes describe the floorplan and its figures.
 
 ![Integrator one layout](doc/integrator1_layout.png)
 
 ## Results
 
-The figures below come from one run, `.ci/run` (the whole `make check`) on a clean clone of commit 3e2c2f9 on 8 cores. Integrator one is simulated from its extracted layout in every bench that holds it (modulator, start-up, int1_step, int1_offset, int1_loop, and the model's block simulations); the other blocks from their schematics. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of each figure, and `signoff run` leaves every figure of the current sources in `build/signoff/modulator/spec/table.md` and `values.csv`.
+The figures below come from one run, `.ci/run` (the whole `make check`) on a clean clone of commit 16e2127 on 8 cores (54 minutes). Integrator one is simulated from its extracted layout in every bench that holds it (modulator, start-up, int1_step, int1_offset, int1_loop, and the model's block simulations); the other blocks from their schematics. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of each figure, and `signoff run` leaves every figure of the current sources in `build/signoff/modulator/spec/table.md` and `values.csv`.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| model_dr | 90 dB | 94.3 to 96.4 dB over the three corners and both modes, least at ff_hot in mode 1 (met) | model, parameters from block simulations with integrator one extracted |
-| model_sndr_peak (stretch) | 86 dB | 89.0 to 91.1 dB, at -3 dBFS (met) | model |
-| agree_pos, agree_neg | +/-0.03 | 0 at every corner and mode; +0.016 at ff_hot in mode 1 at -0.5 V, where the transistors' decision on v2 = 0 falls the other way (met) | model against extracted |
-| mean_pos, mean_neg (with their typical-only twins) | +/-0.5 within 0.04 | +0.500 in all six runs; -0.484 in five, -0.500 at ff_hot in mode 1 (met) | integrator one extracted |
-| power_slow, power_fast (tt, 3.3 V) | 1.0 mW, 1.9 mW | 0.477 mW and 0.914 mW (met); 0.426 and 0.818 mW at ss_cold, 3.0 V; 0.528 and 1.012 mW at ff_hot, 3.6 V | integrator one extracted |
-| int1_settle_slow, int1_settle_fast | 400 ns, 200 ns | 114.5 to 181.9 ns and 67.3 to 124.0 ns over the three corners at -40, 27 and 85 C, worst at ss_cold, 85 C (met) | extracted |
-| int1_chopper_break | 0 ns | 1.64 to 4.28 ns (met) | extracted |
-| int1_pm_dm, int1_pm_cm | 55 degrees | 89.7 and 91.8 degrees at the worst points (met); the same in `signoff/integrator1.toml`, with DRC clean and LVS matched | extracted |
-| int2_pm_dm, int2_pm_cm | 55 degrees | 89.5 and 85.8 degrees at ff_hot, mode 0, -40 C (met) | schematic |
-| int1_offset (6 mismatch samples a corner and mode) | +/-250 uV | -20.9 to +64.1 uV (met) | extracted |
-| int1_offset_stretch | +/-50 uV (stretch) | missed by 4 of 36 samples, worst +64.1 uV at ff_hot in mode 1 | extracted |
-| startup | 16 cycles | 5 or 6 cycles in all twelve runs (met) | integrator one extracted |
+| model_dr | 90 dB | 93.9 to 96.6 dB over the three corners and both modes, least at ff_hot in mode 1; 95.5 and 95.1 dB at tt (met) | model, parameters from block simulations with integrator one extracted |
+| model_sndr_peak (stretch) | 86 dB | 88.7 to 90.4 dB (met) | model |
+| agree_pos, agree_neg | +/-0.03 | 0 at every corner and mode; +0.016 at ff_hot in mode 0 at -0.5 V, where the transistors' decision on v2 = 0 falls the other way (met) | model against extracted |
+| mean_pos, mean_neg (with their typical-only twins) | +/-0.5 within 0.04 | +0.500 in all six runs; -0.484 in five, -0.500 at ff_hot in mode 0 (met) | integrator one extracted |
+| power_slow, power_fast (tt, 3.3 V) | 1.0 mW, 1.9 mW | 0.485 mW and 0.930 mW (met); 0.433 and 0.831 mW at ss_cold, 3.0 V; 0.538 and 1.032 mW at ff_hot, 3.6 V | integrator one extracted |
+| int1_settle_slow, int1_settle_fast | 400 ns, 200 ns | 115.1 to 183.0 ns and 68.3 to 125.3 ns over the three corners at -40, 27 and 85 C, worst at ss_cold, 85 C (met) | extracted |
+| int1_chopper_break | 0 ns | 2.91 to 7.61 ns (met) | extracted |
+| int1_pm_dm, int1_pm_cm | 55 degrees | 89.8 and 91.7 degrees at the worst points (met); `signoff/integrator1.toml` passes too, with DRC clean and LVS matched | extracted |
+| int2_pm_dm, int2_pm_cm | 55 degrees | 87.8 and 84.5 degrees at ff_hot, mode 0, -40 C, with wire loads taken from integrator one's extraction (met) | schematic |
+| int1_offset (6 mismatch samples a corner and mode) | +/-250 uV | -23.0 to +71.8 uV (met) | extracted |
+| int1_offset_stretch | +/-50 uV (stretch) | missed by 5 of 36 samples, worst +71.8 uV at ff_hot in mode 1 | extracted |
+| startup | 16 cycles | 1 cycle in all twelve runs, with both integrators held at their operating point in reset (met) | integrator one extracted |
 | decimator_bench, decimator_reset | 0 | no failing word in Icarus or Verilator, no unknown output bit after reset (met) | RTL |
 | decimator_setup, decimator_hold, decimator_route | 0 ns, 0 ns, 0 | 238.97 ns, 0.101 ns, no violation; 1,588 cells, 21,842 um2 (met) | routed block, slow and fast corners |
-| largest abs(Vgs), abs(Vds) while conducting | none (printed) | 3.82 V and 4.32 V at ff_hot, 3.6 V; 3.50 V and 4.02 V at tt, 3.3 V (see the datasheet's overstress statement) | integrator one extracted |
+| largest abs(Vgs), abs(Vds) while conducting | none (printed) | 3.95 V and 3.77 V at ff_hot, 3.6 V; 3.64 V and 3.46 V at tt, 3.3 V; D, the comparator's output, 0.35 V past AVSS (see the datasheet's overstress statement and `signoff/pending`) | integrator one extracted |
 
-The stretch rows gate nothing. The model's noise is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. The crossings of the ranges (`make crossings`, `make overload`) are in the design notes.
+The stretch rows gate nothing. The model's noise is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. The crossings of the ranges (`make crossings`, `make overload`), the safe-operating-area warnings (`make soa`) and the offset drift (`make drift`) are in the design notes, and `signoff/pending` lists what stays open: the phase generator's windows and edge speed at the outer corners, D's excursion and abs(Vds) over the supply at 3.6 V, and the blocks not drawn yet.
 
 ## Pins
 
@@ -76,7 +76,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic
 | `make flow` | takes the decimator from RTL to a routed block through the kit's stock OpenROAD flow (about 2 minutes on 2 cores), with its work in `build/decimator_flow` |
 | `make plots` | draws the datasheet's plots into `doc/` (`spectrum_mode0.png`, `spectrum_mode1.png`, `sndr_sweep.png`, `int1_step.png`) from the model bench's bit streams and sweeps at tt and the int1_step record at tt, mode 1, 27 C, all left by `make check` in `build/signoff/modulator/spec/`; it installs matplotlib with pip when it is missing, and it is not part of CI |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason; `signoff/pending` is empty, so the modulator must end with SIGNOFF PASS, as integrator one as drawn does.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending` with its reason; `signoff/pending` holds no row of the modulator's or integrator one's own checks (its rows are blocks not drawn yet and figures of the plan that are not rows), so both must end with SIGNOFF PASS.
 
 ### Spectrum of a bit stream
 
