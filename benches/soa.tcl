@@ -57,4 +57,9 @@ foreach line $lines {
         puts $line
     }
 }
+# At 3.6 V every gate driven from rail to rail is over the cards' 3.0 V level, so a run that counts no warning
+# did not have the cards' checks on
+if {$found == 0} {
+    error "no safe-operating-area warning was counted, so the cards' checks were not on; see soa.log"
+}
 puts "soa_kinds = $found"

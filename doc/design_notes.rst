@@ -1003,7 +1003,7 @@ Series nodes of the DAC gates (R22)
    On the modulator deck at ff_hot, 3.6 V, in both modes (``make soa`` on commit a94a2b0, the circuit of commit 76e1509, whose deck runs the first 90 cycles with the power-up and both input signs), ``rail_excess_xint1_v`` and ``rail_excess_xint2_v`` are 0.345 V (mode 0) and 0.346 V (mode 1), both on D, which the comparator drives into both integrators' DAC gates; D went 0.336 V below AVSS at tt before this repair too (``make overload`` on commit 303f154), so the keepers did not cause it. The largest abs(Vds) is 3.767 V while conducting (integrator one's MLD3, with the NOR output NEG_REFN 0.167 V above AVDD) and 3.783 V in any state (the phase generator's MD1N, with P1 0.183 V above AVDD). So the integrators' own series nodes are repaired, but the aims of this repair are missed at ff_hot in two places: D is 0.345 V past a rail against 0.3 V, and abs(Vds) reaches 3.78 V against the supply plus 0.1 V (3.7 V). Both come from the lines between blocks rather than from a stack inside an integrator: D is held low by two 2 um NMOS devices of the comparator's output latch while the DAC gates' devices on it switch, and P1 and the NOR outputs overshoot AVDD by their drivers' edges. Both stand in ``signoff/pending``; no attempt on them was made in this revision. The whole modulator bench of the clean-clone CI run of commit 16e2127 gave the same figures at ff_hot (D 0.345 and 0.346 V past AVSS, abs(Vds) 3.767 V conducting and 3.783 V in any state), and at tt 0.340 V on D with abs(Vgs) 3.640 V and abs(Vds) 3.462 V, where the run of commit 3e2c2f9 had 3.50 V and 4.02 V at tt and 3.82 V and 4.32 V at ff_hot.
 
 Safe-operating-area warnings of the kit's cards (R23)
-   The kit's hv MOS cards (``sg13g2_moshv_parm.lib``, read on this machine) state "Maximum drain-source voltage: 3.3" in their header, and each card sets VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V, with SWSOA = 0 in ``sg13g2_moshv_mod.lib``, so ngspice warns only when a deck sets SWSOA to 1. Those files give no reason for the 3.0 V level against the 3.3 V of the header, and none is guessed here. ``make soa`` runs the modulator deck at ff_hot, 3.6 V, in both modes with ``.param SWSOA=1`` and counts the warnings by kind, card and block as ngspice prints them (``scripts/soa_count.awk``); Its first run stopped on a warning line cut in two, because ngspice's buffered stdout and its stderr shared one pipe, and the bench now counts stdout alone. The second ran the whole deck of 280 cycles in both modes at once and was ended by the machine's out-of-memory killer after 24 minutes, with 194 million warnings printed in mode 0 and 12.2 GB held by that ngspice alone: ngspice keeps about 60 bytes for every warning it prints (1.6 million warnings of a one-transistor deck raised its resident size from 33 to 131 MB). The deck is therefore cut to 90 cycles, the power-up, reset, 33 bits at +0.5 V, the flip and 45 bits at -0.5 V, which ran in 12 minutes a mode beside other runs.
+   The kit's hv MOS cards (``sg13g2_moshv_parm.lib``, read on this machine) state "Maximum drain-source voltage: 3.3" in their header, and each card sets VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V, with SWSOA = 0 in ``sg13g2_moshv_mod.lib``, so ngspice warns only when a deck sets SWSOA to 1. Those files give no reason for the 3.0 V level against the 3.3 V of the header, and none is guessed here. ``make soa`` runs the modulator deck at ff_hot, 3.6 V, in both modes with ``.param SWSOA=1`` and counts the warnings by kind, card and block as ngspice prints them (``scripts/soa_count.awk``); Its first run stopped on a warning line cut in two, because ngspice's buffered stdout and its stderr shared one pipe, and the bench now counts stdout alone. The second ran the whole deck of 280 cycles in both modes at once and was ended by the machine's out-of-memory killer after 24 minutes, with 194 million warnings printed in mode 0 and 12.2 GB held by that ngspice alone: ngspice keeps about 60 bytes for every warning it prints (1.6 million warnings of a one-transistor deck raised its resident size from 33 to 131 MB). The deck is therefore cut to 90 cycles, the power-up, reset, 33 bits at +0.5 V, the flip and 45 bits at -0.5 V, which ran in 12 minutes a mode beside other runs. Its third run ended and printed every figure, but the bench still failed it, because it required two "Total analysis time" lines where the deck's second transient, the stress rerun, prints none (the modulator bench had met the same trap, see Failures met while the benches were built); the bench now requires one such line and the stress figures, and it fails a run that counts no warning at all, since at 3.6 V that can only mean that the cards' checks were off.
 
    ``make soa`` on commit a94a2b0 (the circuit of commit 76e1509), ff_hot, 3.6 V, 85 C, counted these warnings over the modulator's 182 hv NMOS and 164 hv PMOS devices (mode 0; mode 1 within 10 % of each count and with the same devices):
 
@@ -1097,7 +1097,7 @@ Wire loads of the undrawn blocks (R26)
    model recovery_cycles, mode 0 and mode 1    0 and 0               5 and 10
    ==========================================  ====================  ====================
 
-   The int2_loop, comparator and bias figures are from ``signoff sim signoff/modulator.toml int2_loop --corner tt`` and ``signoff sim benches/crossings.toml comparator --corner tt`` (and ``bias``), run in a worktree of commit e74f334 and on commit 303f154; the model's from ``signoff sim signoff/modulator.toml model --corner tt`` on commit e74f334 and on commit fe0aeab. The model's after-figures therefore also hold the keepers of R22, the reset precharge of integrator one (R24) and the phase generator of R25, and not integrator two's reset precharge, which came after. The loads cost integrator two about 2 to 3 degrees of phase margin and a quarter to a third of its unity-gain frequencies, about what drawing integrator one cost it, and every margin stays above 84 degrees against 55. The comparator decides in 6.7 ns instead of 2.4 ns, within its 50 ns. Of the model's parameters at tt, mode 0, the settling errors fell (settle1 from 8.8e-6 to 2.8e-6, settle2 from 7.2e-5 to 2.0e-5) and integrator two's slew rate fell to less than half (slew2 from 358 to 155 V/us), and the comparator's hysteresis turned from -99 to +68 uV; those trip points are artefacts of the comparator ramp's 83 uV step, which the next revision replaces by a bisection. The dynamic range moved by about -0.5 dB and stays at least 4.8 dB above its 90 dB; the recovery from the 0.9 FS overload now takes 5 and 10 cycles where it took none. On the final circuit (clean-clone CI run of commit 16e2127) the model's dynamic range at tt is 95.51 and 95.09 dB and its least 93.94 dB (ff_hot, mode 1), and int2_loop's least margins 87.8 and 84.5 degrees (ff_hot, -40 C, mode 0).
+   The int2_loop, comparator and bias figures are from ``signoff sim signoff/modulator.toml int2_loop --corner tt`` and ``signoff sim benches/crossings.toml comparator --corner tt`` (and ``bias``), run in a worktree of commit e74f334 and on commit 303f154; the model's from ``signoff sim signoff/modulator.toml model --corner tt`` on commit e74f334 and on commit fe0aeab. The model's after-figures therefore also hold the keepers of R22, the reset precharge of integrator one (R24) and the phase generator of R25, and not integrator two's reset precharge, which came after. The loads cost integrator two about 2 to 3 degrees of phase margin and a quarter to a third of its unity-gain frequencies, and every margin stays above 84 degrees against 55. The comparator decides in 6.7 ns instead of 2.4 ns, within its 50 ns. Of the model's parameters at tt, mode 0, the settling errors fell (settle1 from 8.8e-6 to 2.8e-6, settle2 from 7.2e-5 to 2.0e-5) and integrator two's slew rate fell to less than half (slew2 from 358 to 155 V/us), and the comparator's hysteresis turned from -99 to +68 uV; those trip points are artefacts of the comparator ramp's 83 uV step, which the next revision replaces by a bisection. The dynamic range moved by about -0.5 dB and stays at least 4.8 dB above its 90 dB; the recovery from the 0.9 FS overload now takes 5 and 10 cycles where it took none. On the final circuit (clean-clone CI run of commit 16e2127) the model's dynamic range at tt is 95.51 and 95.09 dB and its least 93.94 dB (ff_hot, mode 1), and int2_loop's least margins 87.8 and 84.5 degrees (ff_hot, -40 C, mode 0).
 
 Offset drift and what the chopper buys (R27)
    ``make drift`` on commit 0e151a3 (the circuit of commit 76e1509, the offset bench at trtol 14) ran int1_offset at tt in both modes with 12 mismatch samples at -40, 27 and 85 C, process and supply fixed (72 runs, 20,599 s together on 8 cores, 216 to 402 s each, none stopped), and then 6 samples at 27 C, mode 0, with CHOP held low. ``scripts/drift.tcl`` takes each sample's drift as the least-squares slope over the three temperatures:
@@ -1114,6 +1114,9 @@ Offset drift and what the chopper buys (R27)
    =====================================  =====================  =====================
 
    Over -40 to 85 C the worst sample moves by 19 uV (mode 0, sample 4: +39.52 to +20.66 uV), against the row's 250 uV. With CHOP low the six offsets at 27 C, mode 0, were +2,072, +677, -1,204, -1,138, -2,243 and -1,105 uV (mean -490 uV, standard deviation 1,569 uV), so the chopper reduces the spread of the offset by a factor of about 76 (1,569 against 20.5 uV) at this corner. The systematic part, a mean of +13 to +16 uV at 27 C beside a spread of 21 uV, is of the size that the layout review attributes to the one-sided coupling of the chopper clocks onto CMFB (6.44 fF from CHB against 0.38 fF from CHA); this run is the before of the drawing that cures it. The drift is not zero, so the datasheet no longer says that the offset does not drift. The review's earlier run (mode 0, 12 samples, before the repairs of this revision) gave -61 nV/C on average (standard deviation 57, worst -164) and +24 uV at 27 C (standard deviation 27, worst +79); the bench and circuit differ from this run, so the two are not compared further.
+
+Planted fault on the output chopper
+   The patch that swaps integrator one's output chopper phases in the schematic and the layout script no longer applied after the reset precharge devices were added to the layout rows (commit 2464a8a): its third hunk failed against ``layout/integrator1.tcl``, so both configurations' fault runs would have failed to build the fault. It is remade against the present sources with the same eight schematic changes and four layout changes (commit 07ae806), and ``signoff run signoff/integrator1.toml`` on the sources of commit 07ae806 and the clean-clone CI run of commit 16e2127 caught it in both configurations.
 
 A fresh machine (R28)
    ``make test`` installed nothing, so on a machine without pytest it failed with "No module named pytest"; only ``.ci/run`` installed numpy and pytest. ``make test`` now installs each module that the tests import when it is missing, as ``.ci/run`` does. In a clean clone of commit 303f154, on this machine without pytest and with an empty HOME (``HOME=$(mktemp -d) make test``), it printed "installing pytest with pip" and passed: 86 Tcl tests and 41 pytest tests, in 20 s.
@@ -1146,4 +1149,4 @@ CI wall time
    Sum                       20,987               20,390
    ==================  ====  ===================  ===================
 
-   The sum is 2,549 s over 8 cores; with the faults (579 s) and the tests the estimate is 52 minutes against the 54 measured. The modulator's runs grew by about 130 s each with the new devices and wire loads and with their quick sets simulated, and the offset runs shrank by about 27 s each, for reasons not separated here (the circuit and the machine's load both changed). CI misses the 45 minutes aimed at by 9 minutes. On 4 cores the rows alone would take about 85 minutes (20,390 s over 4) and the whole run, with the faults, about 1.7 hours, close to the 120-minute limit. The levers left: a cheaper offset bench that keeps its window, samples, corners and modes (its 36 runs are 43 % of the sum, and the setting that saved a third of them stopped runs), a modulator bench that reads its block parameters from the model bench whatever the order of the runs (about 900 s), and the comparator's bisection in the model bench (about 50 s a run, twelve runs with the faults).
+   The sum is 2,549 s over 8 cores; with the faults (579 s) and the tests the estimate is 52 minutes against the 54 measured. The integrator1 configuration ran on one core beside it (its rows 250 s and its faults 246 s, 8 minutes of one core) and adds nothing to the wall time while the modulator's rows leave cores idle at their end. The modulator's runs grew by about 130 s each with the new devices and wire loads and with their quick sets simulated, and the offset runs shrank by about 27 s each, for reasons not separated here (the circuit and the machine's load both changed). CI misses the 45 minutes aimed at by 9 minutes. On 4 cores the rows alone would take about 85 minutes (20,390 s over 4) and the whole run, with the faults, about 1.7 hours, close to the 120-minute limit. The levers left: a cheaper offset bench that keeps its window, samples, corners and modes (its 36 runs are 43 % of the sum, and the setting that saved a third of them stopped runs), a modulator bench that reads its block parameters from the model bench whatever the order of the runs (about 900 s), and the comparator's bisection in the model bench (about 50 s a run, twelve runs with the faults).

@@ -172,7 +172,7 @@ The work orders that follow the first cut were read against the plan, the locked
 Review of the built modulator
 -----------------------------
 
-The built modulator of commit 8186f4e was read against the specification: circuits, benches, layout, model, logic and datasheet. The faults below are those on the circuit side that no row sees. Their repairs, attempts and figures are in the design notes, under Repairs after the review of the built modulator.
+A design review of commit 8186f4e reported the faults below on the circuit side, which no row of the specification sees; what that review read is not restated here. Their repairs, attempts and figures are in the design notes, under Repairs after the review of the built modulator.
 
 .. list-table::
    :header-rows: 1
