@@ -1,7 +1,7 @@
 alphachop second-order delta-sigma modulator
 ============================================
 
-alphachop is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for a resistive pressure bridge, with a sinc3 decimator, in IHP SG13G2. The first integrator's OTA is chopped at half the sampling rate, so its offset and flicker noise leave the signal band, and what remains drifts by tens of nV/C (see Offset and drift). You select 1.024 MHz sampling with normal bias (MODE low) or 2.048 MHz with doubled bias (MODE high). At an oversampling ratio of 256 the decimator gives 25-bit words at 4 or 8 kS/s.
+alphachop is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator for a resistive pressure bridge, with a sinc3 decimator, in IHP SG13G2. The first integrator's OTA is chopped at half the sampling rate, so its offset and flicker noise leave the signal band, and what remains drifts by up to about 150 nV/C (see Offset and drift). You select 1.024 MHz sampling with normal bias (MODE low) or 2.048 MHz with doubled bias (MODE high). At an oversampling ratio of 256 the decimator gives 25-bit words at 4 or 8 kS/s.
 
 The analog part runs on sg13_hv devices and cap_cmim capacitors from a 3.0 to 3.6 V supply. Its output, DOUT and DCLK, is on a 1.08 to 1.32 V logic supply and drives the decimator, which is synthesised from ``rtl/decimator.sv`` on sg13g2_stdcell.
 

@@ -1122,11 +1122,10 @@ A fresh machine (R28)
    ``make test`` installed nothing, so on a machine without pytest it failed with "No module named pytest"; only ``.ci/run`` installed numpy and pytest. ``make test`` now installs each module that the tests import when it is missing, as ``.ci/run`` does. In a clean clone of commit 303f154, on this machine without pytest and with an empty HOME (``HOME=$(mktemp -d) make test``), it printed "installing pytest with pip" and passed: 86 Tcl tests and 41 pytest tests, in 20 s.
 
 CI wall time
-   The clean-clone CI run of commit 3e2c2f9 took 59 minutes (3,524 s); its rows' runs added up to 20,987 s, of which int1_offset held 9,759 s (36 runs), the modulator 6,982 s (6), start-up 1,823 s (12) and the model 1,364 s (6), and its three faults took 706 s after the rows. Three levers were taken in this revision and one was tried and dropped:
+   The clean-clone CI run of commit 3e2c2f9 took 59 minutes (3,524 s); its rows' runs added up to 20,987 s, of which int1_offset held 9,759 s (36 runs), the modulator 6,982 s (6), start-up 1,823 s (12) and the model 1,364 s (6), and its three faults took 706 s after the rows. Two levers were taken in this revision and one was tried and dropped:
 
    - The modulator bench's quick set of block simulations repeated the 34-cycle weights transient and the comparator ramp that the model bench runs at the same corner. ``benches/blocks.tcl`` now keys the block parameters by everything that sets them (the netlists, the corner's header with the run folder's path removed, the supply, mode and temperature, and the scripts that simulate and measure), stores the model bench's full set under ``build/blocks/KEY/``, and the modulator bench's quick set takes them from there when the key matches, printing where it took them from; otherwise it simulates as before. The full set always simulates, so the model's own figures never come from a stored run. In the run of commit 3e2c2f9 the quick set took about 2.5 minutes of each modulator run, about 900 s in all. In the clean-clone run of this revision the lever took nothing: signoff started the modulator runs first and the model runs only after the offset and step runs, so all six modulator runs reached their quick sets about 20 minutes in, found no stored parameters and simulated them (each printed a fresh ``block parameter key``). The order in which signoff starts benches is its own, and this bench cannot wait for another.
    - ``make check`` starts the integrator1 configuration on one core beside the modulator's instead of after it (about 1.5 minutes on two cores when it ran after it).
-   - ``make test`` installs what the tests import, so ``.ci/run`` calls nothing twice.
    - Tried and dropped: the offset bench at trtol 28 instead of 14. On copies of the run deck at tt, mode 0, sample 1, timed with ``rusage all`` on the loaded machine, it took 235 s instead of 350 s (31,093 accepted points instead of 37,876, 127,550 iterations instead of 156,067) for 15.716 uV instead of 15.853 uV; a maximum step of 40 ns instead of 10 ns at trtol 14 took 254 s (29,124 points, 138,683 iterations) for 15.804 uV, and with trtol 28 as well it stopped with "timestep too small" 0.204 us into the supply ramp. But ``make drift`` on commit 303f154 with trtol 28 lost 20 of its 72 runs to "timestep too small" in normal operation on node IBIAS, 17 of them at -40 C (6 of 12 in mode 0, 11 of 12 in mode 1); a plain ngspice copy of one of them (mode 1, -40 C, sample 1) stopped at the same 15.914 us with trtol 28 and ran past 45 us with trtol 14. ss_cold, a CI corner, is at -40 C, so the bench keeps trtol 14. The 72 runs of that batch took 17,760 s together on 8 cores beside other runs (35 to 476 s each, the short ones stopped).
 
    The comparator's ramp (54 cycles, about 50 s a model run) is left for its bisection in the next revision, and the offset bench stays the largest sum. The estimate before the run, from the run of commit 3e2c2f9 less the quick sets: 20,100 s of rows over 8 cores (2,513 s), plus the faults (706 s) and the tests (about 60 s), about 55 minutes, over the 45 minutes aimed at.
