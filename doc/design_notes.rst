@@ -996,11 +996,11 @@ Series nodes of the DAC gates (R22)
 
    Attempt 1, the order of the stack swapped (D at the rail, P2D on the output), in trial copies of the modulator deck whose corner and commit were not kept, so only this is given of them: the NAND node still went about 0.3 to 0.5 V below AVSS, swapped or not, because whichever device is at the rail, the node floats while that device is off.
 
-   Attempt 2 (commits 2464a8a and 47ac03e): a keeper of 0.5 um on each series node that tied it to the opposite rail whenever the rail device was off, a PMOS to AVDD on each NAND node and an NMOS to AVSS on each NOR node. Nothing went below AVSS any more, but ``make overload`` on commit 303f154 printed ``rail_excess_xint1_v`` of 0.590 to 0.619 V in all eight runs, on NAND_NEG_MID, now above AVDD. A plain ngspice copy of the tt, +0.9 FS, mode 0 deck showed it at 13.236 us: with DB low the keeper held the node at AVDD, and as P2D rose the node went to 3.92 V while the keeper carried up to 67 uA back into AVDD. The channel currents of the two stack devices stayed below 1e-13 A, so the charge came in through capacitance, most likely the upper device's gate charge as P2D rose; that path was not separated further.
+   Attempt 2 (commits 2464a8a and 47ac03e): a keeper of 0.5 um on each series node that tied it to the opposite rail whenever the rail device was off, a PMOS to AVDD on each NAND node and an NMOS to AVSS on each NOR node. Nothing went below AVSS any more, but ``make overload`` on commit 2ea02b9 printed ``rail_excess_xint1_v`` of 0.590 to 0.619 V in all eight runs, on NAND_NEG_MID, now above AVDD. A plain ngspice copy of the tt, +0.9 FS, mode 0 deck showed it at 13.236 us: with DB low the keeper held the node at AVDD, and as P2D rose the node went to 3.92 V while the keeper carried up to 67 uA back into AVDD. The channel currents of the two stack devices stayed below 1e-13 A, so the charge came in through capacitance, most likely the upper device's gate charge as P2D rose; that path was not separated further.
 
    Attempt 3, kept (commit 76e1509): each keeper is a follower that holds its node a threshold inside the rails while the rail device is off, an NMOS from AVDD gated by the rail device's complementary input on each NAND node (MLA5, MLC5; MNK1, MNK3 in integrator two), and a PMOS to AVSS gated by P2D on each NOR node (MLB5, MLD5; MPK2, MPK4). A NAND node then sits a threshold or more below AVDD, and when P2D rises the upper device conducts it toward the output, which stays high, so a kick has room before it reaches AVDD. The same plain copy with only the keepers changed in its netlist gave at most 0.093 V past a rail on the NAND nodes (NAND_POS_MID between -0.093 and 2.78 V after reset) and 0.119 V on the NOR nodes, and with the new layout's extraction integrator one's farthest node was NEG_REFN, the NOR output, at 0.202 V. The stress probes of every bench print the largest excursion past a rail for each block (``rail_excess_xint1_v``, ``rail_excess_xint2_v`` and the others), so NX1 to NX4 are probed with every other node of integrator two.
 
-   On the modulator deck at ff_hot, 3.6 V, in both modes (``make soa`` on commit a94a2b0, the circuit of commit 76e1509, whose deck runs the first 90 cycles with the power-up and both input signs), ``rail_excess_xint1_v`` and ``rail_excess_xint2_v`` are 0.345 V (mode 0) and 0.346 V (mode 1), both on D, which the comparator drives into both integrators' DAC gates; D went 0.336 V below AVSS at tt before this repair too (``make overload`` on commit 303f154), so the keepers did not cause it. The largest abs(Vds) is 3.767 V while conducting (integrator one's MLD3, with the NOR output NEG_REFN 0.167 V above AVDD) and 3.783 V in any state (the phase generator's MD1N, with P1 0.183 V above AVDD). So the integrators' own series nodes are repaired, but the aims of this repair are missed at ff_hot in two places: D is 0.345 V past a rail against 0.3 V, and abs(Vds) reaches 3.78 V against the supply plus 0.1 V (3.7 V). Both come from the lines between blocks rather than from a stack inside an integrator: D is held low by two 2 um NMOS devices of the comparator's output latch while the DAC gates' devices on it switch, and P1 and the NOR outputs overshoot AVDD by their drivers' edges. Both stand in ``signoff/pending``; no attempt on them was made in this revision. The whole modulator bench of the clean-clone CI run of commit 16e2127 gave the same figures at ff_hot (D 0.345 and 0.346 V past AVSS, abs(Vds) 3.767 V conducting and 3.783 V in any state), and at tt 0.340 V on D with abs(Vgs) 3.640 V and abs(Vds) 3.462 V, where the run of commit 3e2c2f9 had 3.50 V and 4.02 V at tt and 3.82 V and 4.32 V at ff_hot.
+   On the modulator deck at ff_hot, 3.6 V, in both modes (``make soa`` on commit a94a2b0, the circuit of commit 76e1509, whose deck runs the first 90 cycles with the power-up and both input signs), ``rail_excess_xint1_v`` and ``rail_excess_xint2_v`` are 0.345 V (mode 0) and 0.346 V (mode 1), both on D, which the comparator drives into both integrators' DAC gates; D went 0.336 V below AVSS at tt before this repair too (``make overload`` on commit 2ea02b9), so the keepers did not cause it. The largest abs(Vds) is 3.767 V while conducting (integrator one's MLD3, with the NOR output NEG_REFN 0.167 V above AVDD) and 3.783 V in any state (the phase generator's MD1N, with P1 0.183 V above AVDD). So the integrators' own series nodes are repaired, but the aims of this repair are missed at ff_hot in two places: D is 0.345 V past a rail against 0.3 V, and abs(Vds) reaches 3.78 V against the supply plus 0.1 V (3.7 V). Both come from the lines between blocks rather than from a stack inside an integrator: D is held low by two 2 um NMOS devices of the comparator's output latch while the DAC gates' devices on it switch, and P1 and the NOR outputs overshoot AVDD by their drivers' edges. Both stand in ``signoff/pending``; no attempt on them was made in this revision. The whole modulator bench of the clean-clone CI run of commit 16e2127 gave the same figures at ff_hot (D 0.345 and 0.346 V past AVSS, abs(Vds) 3.767 V conducting and 3.783 V in any state), and at tt 0.340 V on D with abs(Vgs) 3.640 V and abs(Vds) 3.462 V, where the run of commit 3e2c2f9 had 3.50 V and 4.02 V at tt and 3.82 V and 4.32 V at ff_hot.
 
 Safe-operating-area warnings of the kit's cards (R23)
    The kit's hv MOS cards (``sg13g2_moshv_parm.lib``, read on this machine) state "Maximum drain-source voltage: 3.3" in their header, and each card sets VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V, with SWSOA = 0 in ``sg13g2_moshv_mod.lib``, so ngspice warns only when a deck sets SWSOA to 1. Those files give no reason for the 3.0 V level against the 3.3 V of the header, and none is guessed here. ``make soa`` runs the modulator deck at ff_hot, 3.6 V, in both modes with ``.param SWSOA=1`` and counts the warnings by kind, card and block as ngspice prints them (``scripts/soa_count.awk``); Its first run stopped on a warning line cut in two, because ngspice's buffered stdout and its stderr shared one pipe, and the bench now counts stdout alone. The second ran the whole deck of 280 cycles in both modes at once and was ended by the machine's out-of-memory killer after 24 minutes, with 194 million warnings printed in mode 0 and 12.2 GB held by that ngspice alone: ngspice keeps about 60 bytes for every warning it prints (1.6 million warnings of a one-transistor deck raised its resident size from 33 to 131 MB). The deck is therefore cut to 90 cycles, the power-up, reset, 33 bits at +0.5 V, the flip and 45 bits at -0.5 V, which ran in 12 minutes a mode beside other runs. Its third run ended and printed every figure, but the bench still failed it, because it required two "Total analysis time" lines where the deck's second transient, the stress rerun, prints none (the modulator bench had met the same trap, see Failures met while the benches were built); the bench now requires one such line and the stress figures, and it fails a run that counts no warning at all, since at 3.6 V that can only mean that the cards' checks were off.
@@ -1113,7 +1113,7 @@ Offset drift and what the chopper buys (R27)
    Offset at 27 C, worst sample           +62.74 uV              +59.74 uV
    =====================================  =====================  =====================
 
-   Over -40 to 85 C the worst sample moves by 19 uV (mode 0, sample 4: +39.52 to +20.66 uV), against the row's 250 uV. With CHOP low the six offsets at 27 C, mode 0, were +2,072, +677, -1,204, -1,138, -2,243 and -1,105 uV (mean -490 uV, standard deviation 1,569 uV), so the chopper reduces the spread of the offset by a factor of about 76 (1,569 against 20.5 uV) at this corner. The systematic part, a mean of +13 to +16 uV at 27 C beside a spread of 21 uV, is of the size that the layout review attributes to the one-sided coupling of the chopper clocks onto CMFB (6.44 fF from CHB against 0.38 fF from CHA); this run is the before of the drawing that cures it. The drift is not zero, so the datasheet no longer says that the offset does not drift. The review's earlier run (mode 0, 12 samples, before the repairs of this revision) gave -61 nV/C on average (standard deviation 57, worst -164) and +24 uV at 27 C (standard deviation 27, worst +79); the bench and circuit differ from this run, so the two are not compared further.
+   Over -40 to 85 C the worst sample moves by 19 uV (mode 0, sample 4: +39.52 to +20.66 uV), against the row's 250 uV. With CHOP low the six offsets at 27 C, mode 0, were +2,072, +677, -1,204, -1,138, -2,243 and -1,105 uV (mean -490 uV, standard deviation 1,569 uV), so the chopper reduces the spread of the offset by a factor of about 76 (1,569 against 20.5 uV) at this corner. The systematic part, a mean of +13 to +16 uV at 27 C beside a spread of 21 uV, is suspected to come from a one-sided coupling of the chopper clocks onto CMFB, which the extraction holds (6.70 fF from CHB against 0.37 fF from CHA, integrator one's extracted netlist in the clean-clone CI run of commit 16e2127); that cause was not simulated apart, and this run is the before of the drawing that balances those couplings. The drift is not zero, so the datasheet no longer says that the offset does not drift. The review's earlier run (mode 0, 12 samples, before the repairs of this revision) gave -61 nV/C on average (standard deviation 57, worst -164) and +24 uV at 27 C (standard deviation 27, worst +79); the bench and circuit differ from this run, so the two are not compared further.
 
 Planted fault on the output chopper
    The patch that swaps integrator one's output chopper phases in the schematic and the layout script no longer applied after the reset precharge devices were added to the layout rows (commit 2464a8a): its third hunk failed against ``layout/integrator1.tcl``, so both configurations' fault runs would have failed to build the fault. It is remade against the present sources with the same eight schematic changes and four layout changes (commit 07ae806), and ``signoff run signoff/integrator1.toml`` on the sources of commit 07ae806 and the clean-clone CI run of commit 16e2127 caught it in both configurations.
