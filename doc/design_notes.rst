@@ -1148,4 +1148,10 @@ CI wall time
    Sum                       20,987               20,390
    ==================  ====  ===================  ===================
 
-   The sum is 2,549 s over 8 cores; with the faults (579 s) and the tests the estimate is 52 minutes against the 54 measured. The integrator1 configuration ran on one core beside it (its rows 250 s and its faults 246 s, 8 minutes of one core) and adds nothing to the wall time while the modulator's rows leave cores idle at their end. The modulator's runs grew by about 130 s each with the new devices and wire loads and with their quick sets simulated, and the offset runs shrank by about 27 s each, for reasons not separated here (the circuit and the machine's load both changed). CI misses the 45 minutes aimed at by 9 minutes. On 4 cores the rows alone would take about 85 minutes (20,390 s over 4) and the whole run, with the faults, about 1.7 hours, close to the 120-minute limit. The levers left: a cheaper offset bench that keeps its window, samples, corners and modes (its 36 runs are 43 % of the sum, and the setting that saved a third of them stopped runs), a modulator bench that reads its block parameters from the model bench whatever the order of the runs (about 900 s), and the comparator's bisection in the model bench (about 50 s a run, twelve runs with the faults).
+   The sum is 2,549 s over 8 cores; with the faults (579 s) and the tests the estimate is 52 minutes against the 54 measured. The integrator1 configuration ran on one core beside it (its rows 250 s and its faults 246 s, 8 minutes of one core) and adds nothing to the wall time while the modulator's rows leave cores idle at their end. The modulator's runs grew by about 130 s each with the new devices and wire loads and with their quick sets simulated, and the offset runs shrank by about 27 s each, for reasons not separated here (the circuit and the machine's load both changed). CI misses the 45 minutes aimed at by 9 minutes. On 4 cores the rows alone would take about 85 minutes (20,390 s over 4) and the whole run, with the faults, about 1.7 hours, close to the 120-minute limit. The levers left, with what each is worth by the figures above (none was run):
+
+   - Sharing in the other direction. In this run the modulator runs reached their quick sets about 20 minutes in and the model runs started after about 35 minutes, so if the modulator bench stored its quick set under the key and the model bench took the weights, comparator and loop parameters from there and simulated only its noise runs, each model run would save about 145 s of its 176 to 201 s: about 870 s of CPU, under 2 minutes of wall time.
+   - The comparator's bisection in the model bench: about 50 s of each of its six runs and the six runs of the fault on integrator two's DAC, about 600 s of CPU.
+   - A cheaper offset bench that keeps its window, samples, corners and modes: its 36 runs are 43 % of the sum, so a third off them would save about 2,900 s of CPU, about 6 minutes. Of the settings tried, the only one that saved that much stopped runs; the next to measure are the load (integrator two whole, where the offset needs only its sampling network on v1) and the step limit of 10 ns, on a batch at -40 C like the one that caught trtol 28.
+
+   Only the last can close the 9 minutes with the other two, so the 45-minute aim stays open.
